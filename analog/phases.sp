@@ -1,0 +1,88 @@
+.subckt phases vdda vssa clk p1 p1_n p2 p2_n p1d p1d_n p2d p2d_n stb
+
+* Every edge of a cycle falls in one of four bursts: the clk edge with the strobe and the phase
+* that opens, then one gap later the phase that closes. The gap cells ramp a small capacitor and end
+* in a regenerative edge, so nothing between the bursts moves but a linear ramp.
+
+* CLOCK LAG
+* The phases follow clk by seven gates, so the strobe is at least a nanosecond ahead of the
+* opening of p2 and the latch decides before the integrator's output is let go.
+XL1 clk clk_1 vdda vssa phases_inverter
+XL2 clk_1 clk_2 vdda vssa phases_inverter
+XL3 clk_2 clk_3 vdda vssa phases_inverter
+XL4 clk_3 clk_4 vdda vssa phases_inverter
+XL5 clk_4 clk_5 vdda vssa phases_inverter
+XL6 clk_5 clk_6 vdda vssa phases_inverter
+
+* NON-OVERLAPPING PAIR
+XNO1 clk_5 phase2_late phase1 vdda vssa phases_nor
+XNO2 clk_6 phase1_late phase2 vdda vssa phases_nor
+XG1 phase1 phase1_late vdda vssa phases_gap
+XG2 phase2 phase2_late vdda vssa phases_gap
+XO1 phase1 p1 p1_n vdda vssa phases_output
+XO2 phase2 p2 p2_n vdda vssa phases_output
+
+* DELAYED PAIR
+* p1d and p2d follow p1 and p2 by about 1 ns on both edges, so the summing-node switches open
+* before the plate switches. Being copies of the non-overlapping pair they keep its gap.
+XD1 p1 p1d p1d_n vdda vssa phases_lag
+XD2 p2 p2d p2d_n vdda vssa phases_lag
+
+* STROBE
+* stb rises with clk while p2 is still closed, so the latch decides on the settled end of phi2.
+* It falls only when p2 closes again, so the latch reset kick lands in the closed loop early in
+* phi2, never while a summing-node switch opens.
+XNS clk p2_n stb_n vdda vssa phases_nor
+XIS stb_n stb vdda vssa phases_driver
+.ends phases
+
+* The ramp node charges through one long PMOS, so the gap is a current into a small capacitor and
+* the ramp is close to linear. Once the first inverter flips, the feedback device pulls the ramp
+* to the rail, so the edge that leaves the cell is regenerative. The rise of the input resets the
+* ramp at once through the wide NMOS, which overpowers the feedback device.
+.subckt phases_gap in out vdda vssa
+XMP1 ramp in vdda vdda sg13_hv_pmos w=0.3u l=6u ad=0.12p as=0.12p pd=1.4u ps=1.4u    $ sets the gap with the capacitor
+XMN1 ramp in vssa vssa sg13_hv_nmos w=1u l=0.45u ad=0.4p as=0.4p pd=2.8u ps=2.8u    $ fast reset of the ramp
+XC1 ramp vssa cap_cmim w=3u l=3u    $ about 14 fF, sets the gap
+XMP2 out ramp vdda vdda sg13_hv_pmos w=1.2u l=0.45u ad=0.48p as=0.48p pd=3.2u ps=3.2u    $ NOR input and its Miller charge
+XMN2 out ramp vssa vssa sg13_hv_nmos w=0.6u l=0.45u ad=0.24p as=0.24p pd=2u ps=2u    $ NOR input and its Miller charge
+XMF ramp out vdda vdda sg13_hv_pmos w=0.3u l=0.45u ad=0.12p as=0.12p pd=1.4u ps=1.4u    $ regenerative pull-up, weaker than XMN1
+.ends phases_gap
+
+.subckt phases_inverter in out vdda vssa
+XMP1 out in vdda vdda sg13_hv_pmos w=0.6u l=0.45u ad=0.24p as=0.24p pd=2u ps=2u    $ one or two gates
+XMN1 out in vssa vssa sg13_hv_nmos w=0.3u l=0.45u ad=0.12p as=0.12p pd=1.4u ps=1.4u    $ one or two gates
+.ends phases_inverter
+
+.subckt phases_driver in out vdda vssa
+XMP1 out in vdda vdda sg13_hv_pmos w=3u l=0.45u ad=1.2p as=1.2p pd=6.8u ps=6.8u    $ latch tail and resets plus route
+XMN1 out in vssa vssa sg13_hv_nmos w=1.5u l=0.45u ad=0.6p as=0.6p pd=3.8u ps=3.8u    $ latch tail and resets plus route
+.ends phases_driver
+
+* The hold device keeps the stack node at vssa while a is high, so it never floats.
+.subckt phases_nor a b out vdda vssa
+XMP1 high a vdda vdda sg13_hv_pmos w=1.2u l=0.45u ad=0.48p as=0.48p pd=3.2u ps=3.2u    $ two in series
+XMP2 out b high vdda sg13_hv_pmos w=1.2u l=0.45u ad=0.48p as=0.48p pd=3.2u ps=3.2u    $ two in series
+XMN1 out a vssa vssa sg13_hv_nmos w=0.3u l=0.45u ad=0.12p as=0.12p pd=1.4u ps=1.4u    $ single path
+XMN2 out b vssa vssa sg13_hv_nmos w=0.3u l=0.45u ad=0.12p as=0.12p pd=1.4u ps=1.4u    $ single path
+XMH high a vssa vssa sg13_hv_nmos w=0.3u l=0.45u ad=0.12p as=0.12p pd=1.4u ps=1.4u    $ stack hold
+.ends phases_nor
+
+.subckt phases_output in out out_n vdda vssa
+XMP1 out_n in vdda vdda sg13_hv_pmos w=1.2u l=0.45u ad=0.48p as=0.48p pd=3.2u ps=3.2u    $ switch_drive inputs, a lag cell and route
+XMN1 out_n in vssa vssa sg13_hv_nmos w=0.6u l=0.45u ad=0.24p as=0.24p pd=2u ps=2u    $ switch_drive inputs, a lag cell and route
+XMP2 out out_n vdda vdda sg13_hv_pmos w=2u l=0.45u ad=0.8p as=0.8p pd=4.8u ps=4.8u    $ switch_drive inputs, a lag cell and route
+XMN2 out out_n vssa vssa sg13_hv_nmos w=1u l=0.45u ad=0.4p as=0.4p pd=2.8u ps=2.8u    $ switch_drive inputs, a lag cell and route
+.ends phases_output
+
+* Two small inverters set the lag and two larger ones drive the pair.
+.subckt phases_lag in out out_n vdda vssa
+XMP1 a in vdda vdda sg13_hv_pmos w=0.6u l=0.45u ad=0.24p as=0.24p pd=2u ps=2u    $ lag stage
+XMN1 a in vssa vssa sg13_hv_nmos w=0.3u l=0.45u ad=0.12p as=0.12p pd=1.4u ps=1.4u    $ lag stage
+XMP2 b a vdda vdda sg13_hv_pmos w=0.6u l=0.45u ad=0.24p as=0.24p pd=2u ps=2u    $ lag stage
+XMN2 b a vssa vssa sg13_hv_nmos w=0.3u l=0.45u ad=0.12p as=0.12p pd=1.4u ps=1.4u    $ lag stage
+XMP3 out_n b vdda vdda sg13_hv_pmos w=1.2u l=0.45u ad=0.48p as=0.48p pd=3.2u ps=3.2u    $ switch_drive inputs and route
+XMN3 out_n b vssa vssa sg13_hv_nmos w=0.6u l=0.45u ad=0.24p as=0.24p pd=2u ps=2u    $ switch_drive inputs and route
+XMP4 out out_n vdda vdda sg13_hv_pmos w=2u l=0.45u ad=0.8p as=0.8p pd=4.8u ps=4.8u    $ switch_drive inputs and route
+XMN4 out out_n vssa vssa sg13_hv_nmos w=1u l=0.45u ad=0.4p as=0.4p pd=2.8u ps=2.8u    $ switch_drive inputs and route
+.ends phases_lag

@@ -1,0 +1,36 @@
+.subckt therm_analog vdda vssa vddd vssd vref en_a run mode clear aclk bit emit
+
+* LEVEL SHIFTERS UP
+Xup_en    en_a  en_h    en_hb    vddd vdda vssa level_up
+Xup_run   run   run_h   run_hb   vddd vdda vssa level_up
+Xup_mode  mode  mode_h  mode_hb  vddd vdda vssa level_up
+Xup_clear clear clear_h clear_hb vddd vdda vssa level_up
+Xup_aclk  aclk  aclk_h  aclk_hb  vddd vdda vssa level_up
+
+* CLOCK PHASES AND SWITCH DRIVE
+Xphases vdda vssa aclk_h p1 p1_n p2 p2_n p1d p1d_n p2d p2d_n stb phases
+Xdrive vdda vssa p1 p1_n p2 p2_n p1d p1d_n p2d p2d_n run_h run_hb mode_h clear_h bit_h bit_hn
++ az az_n ci ci_n rv rv_n rg selb selb_n selc selc_n switch_drive
+
+* BIAS AND SENSOR
+Xbias vdda vssa en_h en_hb iota icmp vcm vgu vcas bias
+Xsensor vdda vssa sensor_force sensor_npn emit selb selb_n selc selc_n vgu vcas sensor_core
+
+* SENSOR ROUTE
+* Force and sense meet only at the npn, so the force route's drop stays out of the sampled voltage.
+* Each route is about 28 Ohm, drawn here as the kit's rsil for want of a metal resistor model.
+XRroute_force sensor_force sensor_npn vssa rsil w=0.5u l=2u
+XRroute_sense sensor_npn sensor vssa rsil w=0.5u l=2u
+
+* CONVERTER
+Xintegrator vdda vssa vref sensor vcm iota en_h en_hb az az_n ci ci_n rv rv_n rg op on integrator
+Xcomparator vdda vssa op on stb icmp en_h en_hb bit_h bit_hn comparator
+Xdown bit_h bit vddd vdda vssd level_down
+
+* ROUTE LOADS
+XCw_vref vref vssa cparasitic c=50f      ; about 250 um from the pin to the reference switches
+XCw_sel1 selb vssa cparasitic c=20f      ; across the unit array
+XCw_sel2 selb_n vssa cparasitic c=20f
+XCw_sel3 selc vssa cparasitic c=20f
+XCw_sel4 selc_n vssa cparasitic c=20f
+.ends therm_analog

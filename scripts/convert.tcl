@@ -1,0 +1,24 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts lib measure.tcl]
+source [file join $root scripts lib bench.tcl]
+source [file join $root scripts lib macro.tcl]
+
+# The transient runs the first D310 half of a conversion with N = 512, so 256 cycles.
+set cycles 256
+set vref   1.2
+
+set run [macro::convert -root $root -title "convert: whole macro, first D310 half" \
+    -logic_cycles 512 -cycles $cycles -window 0 -options [macro::settings]]
+
+set ideal [measure::ideal_count $cycles [dict get $run dv310] $vref]
+set usage [dict get $run rusage]
+set clock_cycles [dict get $run clock_cycles]
+
+puts "dv310_mv = [format %.4f [expr {[dict get $run dv310] * 1e3}]]"
+puts "ideal = [format %.3f $ideal]"
+puts "count = [dict get $run count]"
+puts "count_error = [format %.3f [measure::count_error [dict get $run count] $ideal]]"
+puts "ivdda_ua = [format %.3f [expr {-[dict get $run ivdda] * 1e6}]]"
+puts "iterations_per_cycle = [format %.1f [measure::per_cycle [dict get $usage iterations] $clock_cycles]]"
+puts "points_per_cycle = [format %.1f [measure::per_cycle [dict get $usage accepted] $clock_cycles]]"
+puts "cpu_minutes = [format %.2f [expr {[dict get $usage seconds] / 60.0}]]"

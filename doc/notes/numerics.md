@@ -1,0 +1,76 @@
+# Converter offset and whole-macro transients
+
+## Sense replica on the n side
+
+The offset bench holds the sensor at 3 uA and keeps Cr on vssa, so the differential integrator state should not move. It moved by 0.45 fC a cycle at tt. We traced the charge on both Ci islands through one cycle (tt, 3.63 V, 12.2 to 13.3 us):
+
+| event | change of the differential Ci charge |
+|---|---|
+| ci opens, 65 ns after the rising clk edge | -0.137 fC |
+| autozero (p1) | none |
+| az opens and the summing-node charge moves onto Ci in phi2 | -0.318 fC |
+
+With the plate of Cs_p on vssa (integrator input on vssa instead of `sensor`) the state stayed at 20 nV after 10 us, and a 9.6 pF capacitor from `sensor` to vssa cut the drift to -7 aC a cycle. The cause is the sense node itself. It has about 200 fF to ground and 8.6 kohm through the npn at 3 uA, so sp sees Cs_p in series with that small capacitance, while sn sees Cs_n straight to vssa. When az and ci open, their channel charge splits between the summing node and the other side according to these impedances, and the split differs between the two sides.
+
+The fix puts Cs_n's bottom plates on a passive copy of the sense node (`replica`, 200 fF of cap_cmim and about 8.6 kohm of rppd to vssa). No DC current flows in it, and the architecture note's step (Cs dV - b Cr VREF)/Ci is unchanged. The capacitor must be set again from the extracted sense node capacitance once the sensor and its route are drawn, because the residue changes by about 35 aC a cycle for every 25 fF of mismatch at tt.
+
+Measured with scratch copies of the offset deck over four cycles (10.23 to 14.23 us), gear, reltol 1e-4, gmin 1e-12, trtol 1, sine clock (see below):
+
+| n-side plate | tt, 3.63 V (aC / uV) | ss_cold (aC / uV) | ff_hot (aC / uV) |
+|---|---|---|---|
+| vssa (before) | -453 / 756 | -291 / 484 | -743 / 1238 |
+| replica 150 fF, 8.6 kohm | +76 / 126 | | |
+| replica 175 fF, 8.6 kohm | +33 / 55 | | |
+| replica 175 fF, 26 kohm | +42 / 70 | | |
+| replica 200 fF, 8.6 kohm (chosen) | -3.2 / 5.3 | -4.4 / 7.3 | -4.5 / 7.5 |
+
+Through `signoff sim` (offset bench, 30 cycles, replica in place, sine clock, options method=gear reltol=1e-4 gmin=1e-12 trtol=1) and one scratch run at 2.97 V:
+
+| corner | VDDA (V) | charge (aC a cycle) | offset (uV) |
+|---|---|---|---|
+| tt | 3.3 | -4.55 | 7.6 |
+| ss_cold | 2.97 | -4.22 | 7.0 |
+| ff_hot | 3.63 | -4.10 | 6.8 |
+| tt (scratch deck) | 2.97 | -5.62 | 9.4 |
+
+Other things we tried:
+
+- A 1 pF capacitor on `sense` alone gave -142 aC, and 1 pF on `sense` with a matching 1.175 pF replica gave -26 aC. We left it out, because by our estimate it raises the settling time constant of the sensor at 1 uA and 125 C to about 60 ns.
+- Resetting the comparator at p1d instead of at the opening of p2 changed nothing (-451.5 aC against -453.5 aC), so phases.sp keeps the p2 gating.
+- Tying the comparator inputs to vcm lowered the drift by about 48 aC, so roughly a tenth of the original offset came with the comparator. The replica result above contains it.
+
+The loop testbench was run again with the replica in place. Its `sense` pin is on an ideal source, so there only the n side sees the sense impedance.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| phase margin phi1 / phi2 (deg) | 92.4 / 92.7 | 93.2 / 93.2 | 91.2 / 91.8 |
+| CMFB phase margin (deg) | 66.8 | 68.6 | 65.6 |
+| DC gain (dB) | 93.5 | 93.1 | 93.4 |
+
+## Timestep failures
+
+Two kinds of failure were found in the whole-macro transients. Both end the same way. After a failed Newton solve ngspice retries from the last iterate rather than from the accepted point, and every retry down to the minimum step (2e-19 s here) fails as well, so one failed solve ends the run.
+
+- At a clock breakpoint. The offset deck with abstol 1e-10 stopped exactly at 2.25 us, the start of a pulse edge, before any node of the macro had moved (aclk at 8e-10 V). It still stopped there with itl4 = 100, with maxord = 1, and with the kit buffer replaced by 1 ohm, where ngspice then named `clk` itself. Earlier stops at 31.25 us and 39.25 us fall on the same breakpoints.
+- At a switching event, named on the sensor npn. These come within 70 ns of a clock edge, where the switches change state and `sense` is kicked through Cs_p, or during the supply ramp.
+
+The bench changes are these:
+
+- The offset bench drives the clock from a sine source, which the kit buffer squares. It has no breakpoints, so the first kind of failure cannot occur.
+- gmin = 1e-12 and trtol = 1 (instead of 1e-13 and 7) in the simulator options. The tighter truncation limit keeps the steps through the switching events short. Every run we made with both settings passed, but with trtol = 1 and gmin = 1e-13 the ss_cold run still stopped, so these settings lower the failure rate and do not remove the cause.
+
+| deck | options (all gear, reltol 1e-4) | result |
+|---|---|---|
+| offset, comparator on vcm, tt 3.63 V, pulse clock | gmin 1e-12, trtol 1 | stops at 31.25 us |
+| same, sine clock | gmin 1e-12, trtol 1 | passes, -405.3 aC |
+| same, abstol 1e-10, pulse / sine clock | gmin 1e-12, trtol 1 | stops at 2.25 us / passes, -405.1 aC |
+| offset with replica, 14.3 us, tt, pulse clock | gmin 1e-12, trtol 1 | stops at 11.25 us |
+| same, sine clock, tt / ss_cold / ff_hot | gmin 1e-12, trtol 1 | passes at all three |
+| signoff offset, sine clock, tt / ss_cold / ff_hot | gmin 1e-13 | stops at 9.32 / 3.74 / 21.73 us (npn) |
+| signoff offset, sine clock, tt | gmin 1e-12 | stops at 0.78 us (npn) |
+| signoff offset, sine clock, tt / ss_cold / ff_hot | gmin 1e-12, trtol 1 | passes at all three |
+| signoff offset, sine clock, tt / ss_cold / ff_hot | gmin 1e-13, trtol 1 | passes / stops at 1.73 us (npn) / passes |
+
+The figures do not depend on these settings. With the comparator inputs on vcm the charge was -405.3 aC with the sine clock and -405.5 aC with the pulse clock (vntol 1e-5, the one pulse run that passed). The signoff offset gave -4.551 and -4.556 aC at tt and -4.100 and -4.100 aC at ff_hot with gmin 1e-12 and 1e-13.
+
+We did not find which device evaluation makes the first Newton solve fail in the second kind. Setting ikp of the npn13G2 card to 1e-4 (the npn13G2l and npn13G2v value) in a local copy moved the tt failure from 9.32 us to 4.24 us, so that typo is not the cause. The convert script still uses a pulse clock and bridge edges, and was not run.
