@@ -5,8 +5,8 @@
 * in a regenerative edge, so nothing between the bursts moves but a linear ramp.
 
 * CLOCK LAG
-* The phases follow clk by seven gates, so the strobe is at least a nanosecond ahead of the
-* opening of p2 and the latch decides before the integrator's output is let go.
+* The phases follow clk by eight gates and the strobe by two, so the latch has decided about
+* 0.7 ns before p2 opens and the integrator's output is let go.
 XL1 clk clk_1 vdda vssa phases_inverter
 XL2 clk_1 clk_2 vdda vssa phases_inverter
 XL3 clk_2 clk_3 vdda vssa phases_inverter
@@ -23,7 +23,7 @@ XO1 phase1 p1 p1_n vdda vssa phases_output
 XO2 phase2 p2 p2_n vdda vssa phases_output
 
 * DELAYED PAIR
-* p1d and p2d follow p1 and p2 by about 1 ns on both edges, so the summing-node switches open
+* p1d and p2d follow p1 and p2 by about 0.5 ns on both edges, so the summing-node switches open
 * before the plate switches. Being copies of the non-overlapping pair they keep its gap.
 XD1 p1 p1d p1d_n vdda vssa phases_lag
 XD2 p2 p2d p2d_n vdda vssa phases_lag

@@ -7,7 +7,10 @@ XMPAZN az_n p1 vdda vdda sg13_hv_pmos w=1.6u l=0.45u ad=0.64p as=0.64p pd=4u ps=
 XMNAZN az_n p1 vssa vssa sg13_hv_nmos w=0.8u l=0.45u ad=0.32p as=0.32p pd=2.4u ps=2.4u    $ 50 fF in about 1 ns at ss_cold
 
 * CI = P2 | (P1 & CLEAR)
-* ci_n is the AOI21 itself and drives its load.
+* ci_n is the AOI21 itself and drives its load. Here and below, each stack
+* node has a small device to the stack's own rail, gated by the complement
+* of the device between it and the output, so no node floats at any input
+* state.
 XMNCI1 ci_n p2 vssa vssa sg13_hv_nmos w=1u l=0.45u ad=0.4p as=0.4p pd=2.8u ps=2.8u    $ single path
 XMNCI2 ci_n p1 ci_low vssa sg13_hv_nmos w=1.6u l=0.45u ad=0.64p as=0.64p pd=4u ps=4u    $ two in series
 XMNCI3 ci_low clear vssa vssa sg13_hv_nmos w=1.6u l=0.45u ad=0.64p as=0.64p pd=4u ps=4u    $ two in series
@@ -48,7 +51,10 @@ XMNRGH2 rg_low2 run_n vssa vssa sg13_hv_nmos w=1.2u l=0.45u ad=0.48p as=0.48p pd
 * Each hold is a cross-coupled pair with weak PMOS, set by an NMOS stack on
 * the low side and cleared by NMOS on the high side. run and mode change as
 * p2 falls, so the set stacks are kept weak enough that the overlap of the
-* two edges cannot flip a hold.
+* two edges cannot flip a hold. The set stack nodes are held high rather
+* than low, so p2 rising shares no charge onto the hold nodes. set_mode
+* needs a second hold on run because XMNSC2 cannot pass the high level of
+* set_low.
 XMPHB1 hold_b_n hold_b vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.2p as=0.2p pd=1.8u ps=1.8u    $ weak, loses to set
 XMNHB1 hold_b_n hold_b vssa vssa sg13_hv_nmos w=0.6u l=0.45u ad=0.24p as=0.24p pd=2u ps=2u    $ keeps the set state
 XMPHB2 hold_b hold_b_n vdda vdda sg13_hv_pmos w=0.5u l=0.45u ad=0.2p as=0.2p pd=1.8u ps=1.8u    $ weak, loses to clear

@@ -14,12 +14,13 @@ REN en_source en 50
 Xbuf_en en_a en vddd 0 sg13g2_buf_2
 
 * LOGIC OUTPUTS HELD IN RESET
+* The idle logic holds aclk and clear high, so the integrator rests in autozero with Ci cleared.
 VLOW low 0 0
 VHIGH high 0 pwl(0 0 1u {vdd_logic})
 Xbuf_run run low vddd 0 sg13g2_buf_2
 Xbuf_mode mode high vddd 0 sg13g2_buf_2
-Xbuf_clear clear low vddd 0 sg13g2_buf_2
-Xbuf_aclk aclk low vddd 0 sg13g2_buf_2
+Xbuf_clear clear high vddd 0 sg13g2_buf_2
+Xbuf_aclk aclk high vddd 0 sg13g2_buf_2
 
 * REFERENCE
 VREF vref_source 0 pwl(0 0 1u 1.2)

@@ -8,7 +8,8 @@ run that covers the finding in this project, or the part that will cover it wher
 built yet.
 
 A second reading of the plan and the specification added cases C1 to C4. They were found by
-reading, not by simulation.
+reading, not by simulation. R12 to R14 came from the first cut's run time and from runs of an
+inverter chain on the kit, and R15 to R19 from a reading of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -23,9 +24,10 @@ reading, not by simulation.
      - serious
      - The comparator was strobed at the rising clock edge and phi2 opened a few ns later, so 0.3 to
        2 fC of latch kick a cycle stayed on Ci. That is 1.6 to 14 counts in 256 cycles.
-     - A preamplifier isolates the latch. phi2 stays closed at least 50 ns after the strobe, so the
-       kick settles while the loop is closed. The latch is reset when phi2 opens, not at the falling
-       clock edge where the autozero switches open.
+     - A preamplifier isolates the latch. The latch decides about 0.7 ns before phi2 opens and is
+       reset when phi2 closes again, early in phi2 with the loop closed, never while a summing-node
+       switch opens. The first cut also held phi2 closed 65 ns after the strobe. That extension is
+       gone (see R12).
      - ``offset`` bench (charge a cycle at both supplies, 10.9 uV worst at the three corners),
        ``convert`` bench count rows
    * - R2
@@ -70,13 +72,8 @@ reading, not by simulation.
      - serious (CI time)
      - The fault pass reran the longest transient after the main pass, two 15-minute runs in series.
      - Whole-macro transient at most 10 minutes a corner. Planted faults aim at short DC or AC rows.
-     - ``convert`` bench run time, recorded in the README. Not met: 1344 to 1422 s a corner on one
-       thread for the 292 us run on the machine of 2026-12-21, and about 2.4 hours a corner on the
-       machine of 2026-12-22, which is over CI's 2 hours. Looser simulator settings and trapezoidal
-       integration stopped the run (design notes, integration). With the analog blocks clocked only
-       in the last 4 cycles of the wait the runs still had not finished after 115 minutes at any
-       corner, so that change is not taken; the fit needs fewer separate switching instants a
-       cycle, not built yet.
+     - ``convert`` bench, CPU minutes a corner, recorded in the README. Not met: @@R7@@ The planted
+       faults are not built yet.
    * - R8
      - minor
      - With outputs changing together, the count bench would run both conversions, about 545 cycles.
@@ -103,12 +100,9 @@ reading, not by simulation.
      - No transistor run makes the 1-to-3 uA conversion, so a ``mode`` stuck at 1 passes every row.
        D13 would then measure the 3-to-10 step, the code becomes 5 D310, and 100 Ohm in series
        shifts the reading by about 6.6 C.
-     - A whole-macro run of 256 cycles with ``mode`` low, entered through a D310-to-D13 change, at
-       every corner, held within 1 count of the ideal from the DC dV13.
-     - Not built yet as a bench (listed in the open items). One scratch run outside CI (tt, logic
-       with N = 64 and the analog clock started 4 cycles before the conversion, 64-cycle D13 window
-       entered from a 32-cycle D310 half): count 19 against an
-       ideal 18.53 from the DC dV13 of 28.95 mV; a ``mode`` stuck at 1 would give about 20.4.
+     - A whole-macro run that enters D13 from a D310 lead-in and holds its count within 1 of the
+       ideal from the DC dV13 at every corner, printing its stuck-mode margin (see R18).
+     - ``convert_d13`` bench, project rows ``count_d13`` and ``stuck_mode_margin`` at every corner
    * - C2
      - serious
      - The trim bench found a new gain word at each supply, so a supply-dependent current ratio
@@ -127,6 +121,68 @@ reading, not by simulation.
      - serious
      - READY low for only 2 us lets a slow reader (1.5 us between accesses) see READY high on both
        sides of an update and take a torn word.
-     - READY is low for ``READY_GUARD`` cycles (4 by default) before and after each update. A word
-       is whole when both READY reads are high and no more than 2 ``READY_GUARD`` cycles apart.
+     - READY is low for ``READY_GUARD`` cycles (4 by default) before and after each update. The
+       read rule is revised by R19.
      - Logic sequence test (READY low for the guard on both sides)
+   * - R12
+     - serious (CI)
+     - The first cut's 288-cycle whole-macro transient took about 1700 time points a cycle with gear
+       and reltol 1e-4, about ten switching instants a cycle, half the steps in the phases block.
+       About 2.4 hours a corner on a slower host, so nothing landed.
+     - At most six switching instants a cycle, fast edges, any delay ending in a regenerative edge.
+       At most 1000 Newton iterations a cycle, printed by the bench and held by a goal.
+     - ``convert`` bench prints ``iterations_per_cycle`` and ``cpu_minutes``, bounded by a goal in
+       the project's configuration. The phases block now has four bursts a cycle (``phases_timing``
+       block bench). Not met: @@R12@@
+   * - R13
+     - serious
+     - Settings that survive on one host stop with "timestep too small" on another.
+     - Settings chosen by comparison with gear and reltol 1e-4, recorded.
+     - ``make settings-check`` (outside CI), recorded in the design notes (integration). Every
+       looser setting tried stopped in the first cycles after the clock started, so the transient
+       decks use the tight settings and the comparison has nothing to choose between.
+   * - R14
+     - moderate
+     - Stack nodes in switch_drive and the comparator's output latch swung to -0.4 V and 3.6 V while
+       their stacks were off.
+     - Every stack node held by a device or between devices that conduct together.
+     - ``switch_drive``, ``comparator_decision``, ``comparator_kick`` and ``phases_timing`` block
+       benches print their stack node extremes at the three corners (design notes, clocking). The
+       worst is -0.19 V, at the phases gap ramp at ff_hot. In whole-macro scratch runs (45 us, 14
+       clocked cycles) every stack and latch node of switch_drive, the comparator and the phases
+       stayed within -0.19 V and VDDA + 0.27 V at ss_cold and ff_hot (design notes, integration).
+   * - R15
+     - serious
+     - With the array select a copy of phi2, the sensor stepped down at phi2's fall, as Ci's switches
+       opened. 0.1 ns of overlap costs 2.1 counts in 256 cycles.
+     - The high-current select is set by phi2's rising edge and cleared by phi1's rising edge.
+     - Holds in switch_drive, checked by the ``switch_drive`` block bench (the selects move only on
+       those edges, also when ``mode`` changes at the clock edge). ``convert`` and ``convert_d13``
+       count rows at every corner.
+   * - R16
+     - serious
+     - 0.1 mV of kick at the OTA output leaves about 0.016 fC on Ci, 26 uV referred to delta-VBE.
+     - Kick at most 0.006 fC on Ci. Settings tolerance 0.25%.
+     - ``offset`` bench (charge a cycle at both supplies and three corners), ``comparator_kick``
+       block bench (differential charge at the strobe 5e-5 to 9e-5 fC)
+   * - R17
+     - serious
+     - A settings comparison at one corner and mode misses what moves at -40 C or in D13. Relaxed
+       ``[spice]`` options reach the DC benches. ``selft=0`` shifts dV310 by about 110 uV at -40 C.
+     - Relaxed options in the whole-macro transient decks only, the kit's models unchanged, the
+       comparison at three corners in both modes with the DC dV and the ideal count.
+     - ``make settings-check``. No relaxed option is used anywhere. The sensor keeps its
+       self-heating in every bench, and its DC dV for the ideal counts comes from the same card.
+   * - R18
+     - moderate
+     - A wall-clock limit fails on a small host whatever the design. The mode-low run read at the port
+       needs about 295 cycles. 3 counts of stuck-mode margin fail at -40 C.
+     - Gate on iterations a cycle, print CPU minutes. ``convert_d13`` reads the logic's counter after a
+       short lead-in and prints a stuck-mode margin above 2 counts. The README states the cores CI
+       needs.
+     - ``convert`` and ``convert_d13`` benches (224 cycles with N = 128), README
+   * - R19
+     - moderate
+     - READY low for 8 cycles with reads under 8 us apart has no margin at 1.01 MHz.
+     - Reads under 6 us apart, with the clock tolerance and the reader's synchroniser stated.
+     - Logic sequence test (``read_rule_6us``), README read rule

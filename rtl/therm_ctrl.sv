@@ -21,6 +21,7 @@ module therm_ctrl #(
   `include "curvature.svh"
 
   localparam int WAIT_CYCLES = 32;
+  localparam int CLOCK_LEAD = 4;   // wait cycles left when the analog clock starts
   localparam int HALF = N / 2;
   localparam int SCALE_SHIFT = $clog2(16384 / N);
   localparam int KELVIN_64 = 17482;  // 273.15 K in 1/64 K
@@ -37,14 +38,21 @@ module therm_ctrl #(
     else     en_sync <= {en_sync[0], 1'b1};
 
   // CLOCK GATE
+  // The analog blocks are clocked only in the last cycles of the wait and while converting, since
+  // nothing is converted earlier in the wait. An idle aclk is held high, so the integrator rests in
+  // autozero with Ci cleared (clear is high until the conversion starts). Resting in phi2 let the
+  // sensor's start-up step saturate the integrator. The gate latch is cleared by EN, so aclk stays
+  // high in power-down whatever clk does.
   logic enabled;
+  logic clock_request;
   logic clock_on;
+  logic [5:0] wait_count;
   assign enabled = en_sync[1];
-  // The gate latch is cleared by EN, so aclk stays low in power-down whatever clk does.
+  assign clock_request = enabled && (run || wait_count >= 6'(WAIT_CYCLES - CLOCK_LEAD));
   always_latch
     if (!en) clock_on = 1'b0;
-    else if (!clk) clock_on = enabled;
-  assign aclk = clk & clock_on;
+    else if (!clk) clock_on = clock_request;
+  assign aclk = clk | !clock_on;
 
   // DECISION SAMPLE
   logic decision_q;
@@ -53,7 +61,6 @@ module therm_ctrl #(
     else     decision_q <= decision;
 
   // SEQUENCER
-  logic [5:0]  wait_count;
   window_t     window;
   logic [14:0] index;
   logic [14:0] accumulator;
@@ -72,7 +79,7 @@ module therm_ctrl #(
       wait_count  <= '0;
       run         <= 1'b0;
       mode        <= 1'b1;
-      clear       <= 1'b0;
+      clear       <= 1'b1;
       window      <= D310_FIRST;
       index       <= '0;
       accumulator <= '0;

@@ -12,13 +12,13 @@ set run [macro::convert -root $root -title "convert: whole macro, first D310 hal
 
 set ideal [measure::ideal_count $cycles [dict get $run dv310] $vref]
 set usage [dict get $run rusage]
-set clock_cycles [dict get $run clock_cycles]
+set clocked_cycles [dict get $run clocked_cycles]
 
 puts "dv310_mv = [format %.4f [expr {[dict get $run dv310] * 1e3}]]"
 puts "ideal = [format %.3f $ideal]"
 puts "count = [dict get $run count]"
 puts "count_error = [format %.3f [measure::count_error [dict get $run count] $ideal]]"
 puts "ivdda_ua = [format %.3f [expr {-[dict get $run ivdda] * 1e6}]]"
-puts "iterations_per_cycle = [format %.1f [measure::per_cycle [dict get $usage iterations] $clock_cycles]]"
-puts "points_per_cycle = [format %.1f [measure::per_cycle [dict get $usage accepted] $clock_cycles]]"
+puts "iterations_per_cycle = [format %.1f [measure::per_cycle [dict get $usage iterations] $clocked_cycles]]"
+puts "points_per_cycle = [format %.1f [measure::per_cycle [dict get $usage accepted] $clocked_cycles]]"
 puts "cpu_minutes = [format %.2f [expr {[dict get $usage seconds] / 60.0}]]"

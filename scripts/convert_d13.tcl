@@ -14,12 +14,12 @@ set run [macro::convert -root $root -title "convert_d13: whole macro, D310 lead-
 set ideal [measure::ideal_count $cycles [dict get $run dv13] $vref]
 set ideal_310 [measure::ideal_count $cycles [dict get $run dv310] $vref]
 set usage [dict get $run rusage]
-set clock_cycles [dict get $run clock_cycles]
+set clocked_cycles [dict get $run clocked_cycles]
 
 puts "dv13_mv = [format %.4f [expr {[dict get $run dv13] * 1e3}]]"
 puts "ideal = [format %.3f $ideal]"
 puts "count = [dict get $run count]"
 puts "count_error = [format %.3f [measure::count_error [dict get $run count] $ideal]]"
 puts "stuck_margin = [format %.3f [expr {$ideal_310 - $ideal}]]"
-puts "iterations_per_cycle = [format %.1f [measure::per_cycle [dict get $usage iterations] $clock_cycles]]"
+puts "iterations_per_cycle = [format %.1f [measure::per_cycle [dict get $usage iterations] $clocked_cycles]]"
 puts "cpu_minutes = [format %.2f [expr {[dict get $usage seconds] / 60.0}]]"

@@ -42,14 +42,22 @@ puts "dc_dv_shift_if_relaxed_uv = [format %.3f [expr {$dv_difference * 1e6}]]"
 puts "ideal_shift_if_relaxed = [format %.5f $ideal_difference]"
 
 # WHOLE MACRO
+# When the chosen settings are the tight ones, each transient is run once and both sides of the
+# comparison are that run.
+set identical [expr {[macro::settings] eq [macro::tight_settings]}]
+puts "settings_identical = $identical"
 set state_limit [expr {$state_limit_pct / 100.0 * $vref / $ci_over_cr}]
 set passed 1
 foreach {mode logic lead} {d310 512 0 d13 64 32} {
     set t_stop [expr {$t_run + ($lead + $cycles + 1) * 1e-6}]
     set t_state [expr {floor($t_stop / 1e-6 - 0.25) * 1e-6 + 0.23e-6}]
     set runs {}
-    foreach {name options} [list tight [macro::tight_settings] chosen [macro::settings]] {
-        set measures "meas tran state find v(xmacro.op,xmacro.on) at=$t_state"
+    set compared [list tight [macro::tight_settings]]
+    if {!$identical} {
+        lappend compared chosen [macro::settings]
+    }
+    foreach {name options} $compared {
+        set measures "let vod = v(xmacro.op) - v(xmacro.on)\nmeas tran state find vod at=$t_state"
         set deck [file join $run_dir ${mode}_$name.sp]
         bench::write $deck [macro::tran_deck -title "settings: $mode, $name" \
             -header $header -netlist $netlist -root $root -vdd $vdd -vdd_logic $vdd_logic \
@@ -59,11 +67,15 @@ foreach {mode logic lead} {d310 512 0 d13 64 32} {
         dict set runs $name [list [measure::decisions $log] [measure::figure [measure::read_figures $log] state] \
             [dict get [measure::rusage $log] iterations]]
     }
+    if {$identical} {
+        dict set runs chosen [dict get $runs tight]
+    }
     lassign [dict get $runs tight] bits_tight state_tight iterations_tight
     lassign [dict get $runs chosen] bits_chosen state_chosen iterations_chosen
     set mismatches [measure::bit_mismatches $bits_tight $bits_chosen]
     set state_difference [expr {abs($state_chosen - $state_tight)}]
     puts "${mode}_decisions = [llength $bits_tight]"
+    puts "${mode}_state_mv = [format %.3f [expr {$state_tight * 1e3}]]"
     puts "${mode}_bit_mismatches = $mismatches"
     puts "${mode}_state_difference_pct = [format %.4f [expr {100.0 * $state_difference / ($vref / $ci_over_cr)}]]"
     puts "${mode}_iterations_ratio = [format %.3f [expr {$iterations_tight / double($iterations_chosen)}]]"

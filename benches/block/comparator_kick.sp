@@ -29,7 +29,7 @@ XCBN bit_n 0 cparasitic c=30f
 
 .control
 set num_threads=1
-save v(vdda) v(stb) v(inp) v(inn) v(inp_src) v(inn_src) i(VMP) i(VMN)
+save v(vdda) v(stb) v(inp) v(inn) v(inp_src) v(inn_src) i(VMP) i(VMN) v(xdut.hold_n) v(xdut.hold_p) v(xdut.set) v(xdut.reset)
 tran 0.02n 4000n
 let half = v(vdda)[0]/2
 
@@ -57,6 +57,20 @@ meas tran n_early find v(inn) at=$&s_one_early
 meas tran peak_p max v(inp) from=$&s_one to=$&s_one_end
 meas tran base_p find v(inp) at=$&s_one_early
 
+* OUTPUT LATCH NODES
+let latch_min_v = v(vdda)[0]
+let latch_max_v = 0
+foreach node xdut.hold_n xdut.hold_p xdut.set xdut.reset
+  let extreme = vecmin(v($node))
+  if extreme lt latch_min_v
+    let latch_min_v = extreme
+  end
+  let extreme = vecmax(v($node))
+  if extreme gt latch_max_v
+    let latch_max_v = extreme
+  end
+end
+
 let kick_one_p_fc = 1e15*qp_one
 let kick_one_n_fc = 1e15*qn_one
 let kick_diff_one_fc = 1e15*(qp_one - qn_one)
@@ -73,5 +87,7 @@ echo "kick_cm_fc = $&kick_cm_fc"
 echo "kick_reset_diff_fc = $&kick_reset_diff_fc"
 echo "kick_peak_mv = $&kick_peak_mv"
 echo "residual_50ns_nv = $&residual_50ns_nv"
+echo "latch_min_v = $&latch_min_v"
+echo "latch_max_v = $&latch_max_v"
 .endc
 .end

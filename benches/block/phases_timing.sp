@@ -6,10 +6,11 @@ phases timing, non-overlap, edges and supply current
 * so the run starts from zero with the supply ramping in 100 ns.
 VDDA vdda 0 pwl(0 0 100n {vdd})
 
-* CLOCK, THREE CYCLES THEN IDLE LOW
-* The edges are those of the level shifter that drives clk in the macro.
+* CLOCK, THREE CYCLES THEN IDLE HIGH
+* The edges are those of the level shifter that drives clk in the macro, and the idle logic holds
+* clk high.
 VCLK clk_src 0 pwl(0 0 500n 0 500.3n {vdd} 1000n {vdd} 1000.3n 0 1500n 0 1500.3n {vdd} 2000n {vdd}
-+ 2000.3n 0 2500n 0 2500.3n {vdd} 3000n {vdd} 3000.3n 0)
++ 2000.3n 0 2500n 0 2500.3n {vdd})
 RCLK clk_src clk 200
 
 XDUT vdda 0 clk p1 p1_n p2 p2_n p1d p1d_n p2d p2d_n stb phases

@@ -3,10 +3,10 @@
 # sources and the logic in d_cosim are the same in every whole-macro transient.
 namespace eval macro {}
 
-# Simulator settings of the whole-macro transient, chosen against the tight ones by
-# `make settings-check` (design notes, numerics). Nothing else uses them.
+# Simulator settings of the whole-macro transient. Every looser setting tried stopped with a step
+# too small (design notes, numerics), so they are the tight ones.
 proc macro::settings {} {
-    return {method=trap reltol=1e-3 gmin=1e-12}
+    return [macro::tight_settings]
 }
 
 # The tight settings the chosen ones are compared with.
@@ -129,7 +129,8 @@ rusage everything
 # Runs the DC deck and the whole-macro transient of one conversion window in run_dir, and
 # returns a dict of the DC delta-VBEs, the window's count, the supply current averaged over the
 # converting cycles and the simulator's counts from rusage. The logic raises run about 34.3 us
-# after EN, and each window is reported at the CLK edge that ends it.
+# after EN and clocks the analog blocks from three cycles before that, and each window is reported
+# at the CLK edge that ends it.
 proc macro::convert {args} {
     array set option {-options {} -save {} -measures {}}
     array set option $args
@@ -156,7 +157,7 @@ proc macro::convert {args} {
     dict set result log $log
     dict set result count [measure::window_count $log $option(-window)]
     dict set result ivdda [measure::figure [measure::read_figures $log] ivdda_avg]
-    dict set result clock_cycles [expr {$t_stop / 1e-6}]
+    dict set result clocked_cycles [expr {($t_stop - $t_run) / 1e-6 + 3.25}]
     dict set result rusage [measure::rusage $log]
     return $result
 }

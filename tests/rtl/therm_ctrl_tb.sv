@@ -48,10 +48,15 @@ module therm_ctrl_tb;
     return 16'(lin - corr - 17482);
   endfunction
 
+  // READY EDGES
+  realtime ready_fell = 0, ready_rose = 0;
+  always @(negedge ready) ready_fell = $realtime;
+  always @(posedge ready) ready_rose = $realtime;
+
   int cycle = -1;
   int edges_to_run;
   int sum_first, sum_13, sum_second;
-  bit mode_ok = 1, clear_ok = 1, ready_ok = 1, aclk_ok = 1;
+  bit mode_ok = 1, clear_ok = 1, ready_ok = 1, aclk_ok = 1, aclk_wait_ok = 1;
 
   // DRIVE THE DECISION
   // A new decision appears 30 ns after each rising edge, as the comparator's does.
@@ -62,20 +67,25 @@ module therm_ctrl_tb;
 
   initial begin
     repeat (3) @(posedge clk);
-    check("powerdown_outputs", !en_a && !run && !ready && !aclk && count_13 == 0);
+    check("powerdown_outputs", !en_a && !run && !ready && aclk && clear && count_13 == 0);
 
     // ENABLE
     @(negedge clk);
     #100 en = 1'b1;
     #1 check("en_a_at_once", en_a);
 
+    // An idle aclk is high. The analog clock starts in the low phase after the 30th edge.
     edges_to_run = 0;
     while (!run) begin
       @(posedge clk);
       edges_to_run++;
       #1;
+      if (!run) begin
+        #700 if ((edges_to_run < 30) ? (aclk !== 1'b1) : (aclk !== 1'b0)) aclk_wait_ok = 0;
+      end
     end
     check("wait_34_edges", edges_to_run == 34);
+    check("aclk_only_in_lead", aclk_wait_ok);
     $display("edges from EN to run: %0d", edges_to_run);
 
     // FIRST CONVERSION
@@ -117,15 +127,21 @@ module therm_ctrl_tb;
     end
     check("ready_low_around_update", ready_ok);
 
+    // READ RULE
+    // Two READY reads under 6 us apart, plus 1 us for the reader's synchroniser, must not fit
+    // inside READY's low span around an update, even with CLK 10% fast.
+    check("read_rule_6us", ready_rose > ready_fell && (ready_rose - ready_fell) / 1.1 > 7000.0);
+    $display("ready low for %0.0f ns around the update", ready_rose - ready_fell);
+
     // POWER-DOWN MID-CONVERSION
     repeat (5) @(posedge clk);
     #250 en = 1'b0;
-    #1 check("powerdown_resets", !en_a && !run && !ready && count_13 == 0 && count_310 == 0);
-    // The clock gate lets the running high phase finish, so aclk falls with clk and stays low.
+    #1 check("powerdown_resets", !en_a && !run && !ready && clear && count_13 == 0 && count_310 == 0);
+    // The clock gate holds aclk high from EN falling on.
     @(negedge clk);
-    #1 check("aclk_stops", !aclk);
+    #1 check("aclk_stops_high", aclk);
     repeat (3) @(posedge clk);
-    #1 check("aclk_stays_low", !aclk);
+    #1 check("aclk_stays_high", aclk);
 
     $display("failures = %0d", failures);
     $finish;

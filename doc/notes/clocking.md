@@ -8,32 +8,54 @@ The comparator has three stages:
 
 - A continuous NMOS-input preamplifier with diode-connected PMOS loads (1 uA tail, gain about 4). It keeps the latch away from the OTA outputs.
 - A StrongARM latch clocked by `stb`. It evaluates while `stb` is high and is reset while `stb` is low.
-- A NOR set-reset latch that holds `bit` and `bit_n` through the next cycle, since both latch outputs are high during reset.
+- An output hold that keeps `bit` and `bit_n` through the next cycle, since both latch outputs are high during reset.
 
 The 2 uA on `icmp` lands on a diode-connected PMOS. A half-size mirror feeds the 1 uA NMOS diode that biases the tail. When `en` is low, `icmp` is pulled to vdda and the NMOS gate line to vssa.
 
-The latch outputs drive one small inverter each before the set-reset latch. We first tied the NAND latch inputs straight to the latch outputs. The gate load on each latch output then depended on the held state, and a 1 mV input was decided wrongly at tt. With equal inverter loads the threshold is within the 0.5 mV step of the bench in both ramp directions.
+The latch outputs drive one small inverter each (`set` and `reset`) before the hold. We first tied the NAND latch inputs straight to the latch outputs. The gate load on each latch output then depended on the held state, and a 1 mV input was decided wrongly at tt. With equal inverter loads the threshold is within the 0.5 mV step of the bench in both ramp directions.
+
+The hold is a cross-coupled inverter pair with 0.4 um PMOS. `set` and `reset` each pull one side low through a single 1 um NMOS, which overpowers the PMOS and flips the pair. It replaces a NOR set-reset latch whose series PMOS nodes floated while their stacks were off. The new hold has no series stack, and it saves two MOS.
+
+The strobe rises at the rising clk edge and stays high through phi1, until p2 rises. The StrongARM must therefore hold its decision while the OTA outputs jump at autozero. A regenerated StrongARM does this without current, and its input pair stays on because the preamplifier outputs stay near 2 V. The decision testbench checks it with a 0.8 V differential jump on the inputs 10 ns after every strobe edge, with the sign alternating from cycle to cycle, and reads `bit` again 15 ns and 3 ns before the strobe falls.
 
 ## Phases
 
-`stb` is `clk` gated by p2 (a NAND and an inverter), so the latch decides at the rising clk edge and is reset when p2 opens. A phi1 request is the AND of `clk` and `clk` delayed by about 65 ns, so phi2 opens about 65 ns after the strobe and closes as soon as `clk` falls. A NOR pair with RC delays in its cross-coupling gives the non-overlap gap. The delayed phases come from the request delayed by about 20 ns, through a second NOR pair with its own shorter gap. Because of this second pair `p1d` and `p2d` never overlap, even when the delay cell is faster on one edge than on the other.
+Every edge of a cycle falls in one of four bursts. At the rising clk edge the strobe rises, and p2 and p2d open about 0.7 ns later. One gap later p1 and p1d close. The falling clk edge opens p1 and p1d, and one gap later p2 and p2d close and the strobe falls. The block has no other switching instant, so the whole-macro transient follows four bursts a cycle instead of the ten of the first cut.
 
-Each delay is an rppd resistor into a cap_cmim capacitor, read by a long-channel inverter (4 um) to keep the crowbar current small on the slow ramp. The inverter PMOS is sized for a mid-rail threshold, so rise and fall delays agree within about 2 ns.
+- `clk` passes six small inverters before the non-overlap pair. The strobe gate takes `clk` before them, so the latch decides about 0.7 ns before p2 opens and the OTA outputs are let go.
+- A NOR pair gives the non-overlap. Each NOR reads the other phase through a gap cell, which delays only the falling phase.
+- In a gap cell a long PMOS (0.3/6 um) charges 14 fF of cap_cmim, so the ramp is close to linear and costs the simulator few steps. An inverter reads the ramp, and a small PMOS on its output pulls the ramp to the rail once it flips, so the edge that leaves the cell is regenerative. The rising phase resets the ramp at once through a wide NMOS.
+- p1d and p2d are p1 and p2 through four more inverters, about 0.5 ns later on both edges, so the summing-node switches open before the plate switches. They keep the gap of the pair.
+- `stb` is `clk` or not p2. It rises at the rising clk edge while p2 is still closed, and falls only when p2 closes again. The latch reset kick therefore lands in the closed loop early in phi2, never while a summing-node switch opens.
+- Each NOR has a small NMOS that holds its PMOS stack node low while the outer input is high, so no node floats.
 
-| delay | rppd length (w = 0.5 um) | cap_cmim side |
-|---|---|---|
-| phi2 extension | 680 um | 11.55 um |
-| phase delay | 380 um | 8.16 um |
-| gap, p1 and p2 | 170 um | 5.77 um |
-| gap, p1d and p2d | 100 um | 4.08 um |
+With `clk` held high, as the idle logic holds it, the block rests with p1 and p1d high and draws only leakage.
 
-Note that the rppd parasitic capacitance roughly doubled the delay we expected from the drawn R and C. The lengths above were set in simulation.
-
-With `clk` held low, the block rests with `p2` and `p2d` high and draws only leakage.
+We replaced the first cut's phases, which set a 65 ns phi2 extension, a 20 ns delayed pair and two gaps by rppd and cap_cmim delays read by long inverters. Its slow ramps and the separate instants took about half of the whole macro's time steps (design notes, integration). A Schmitt trigger in the gap cell pushed its internal node to -0.28 V when it flipped, so the cell now uses the inverter with the feedback PMOS.
 
 ## Switch drive
 
-Each output is one static CMOS gate (inverter, NAND3, AOI21 or AOI211) followed by two output inverters, one for each polarity, so the pair is skewed by one small inverter delay. `bit_n` and `run_n` are made locally. The functions are those of the architecture note.
+Every output is one static gate sized for its load. Where a switch needs both polarities, the second comes from one inverter on the gate output, or, for `selc`, from equal inverters on both nodes of its hold. The phases, `run` and `bit` arrive with their complements, so the block makes none of its own. It has 65 MOS (72 before).
+
+| output | function | load in the testbench |
+|---|---|---|
+| `az`, `az_n` | p1 | 50 fF |
+| `ci`, `ci_n` | p2 or (p1 and clear) | 50 fF |
+| `rv`, `rv_n` | run and bit and p1d | 50 fF |
+| `rg` | p2d or not run or (p1d and not bit) | 50 fF |
+| `selb`, `selb_n` | mode or hold_b | 100 fF |
+| `selc`, `selc_n` | hold_c | 100 fF |
+
+`hold_b` is set while p2 and run are high, and `hold_c` while p2, run and mode are high. Both are cleared while p1 is high or run is low. The high-current select therefore rises only at the rising edge of phi2 and falls only at the rising edge of phi1, or as soon as run falls. A change of mode at the rising clk edge no longer moves `selc` before p1 rises, as `mode & run & p2d` did. `rg_n` was dropped, since `rg` drives NMOS only.
+
+Each hold is a cross-coupled pair with weak PMOS, set through an NMOS stack and cleared by single NMOS. run and mode change just as p2 starts to fall, so the set stacks are kept weak. The testbench starts these edges at the same instant as the fall of p2 and checks that no select moves before p1 rises.
+
+Every node inside a series stack has a small device to its stack's rail, gated by the complement of the device between the node and the output. The set stack nodes of the holds are held high instead, so that p2 rising shares no charge onto the hold nodes.
+
+We met two failures on the way:
+
+- The first version held the nodes of the NMOS stacks high, through PMOS gated by the device below. In the three-device stacks the upper node then reached its hold only through an NMOS, which cannot pass a high level. `rv_low1` and `rg_low1` floated and were pushed to 4.1 V at tt by gate coupling. These nodes are now held low by NMOS.
+- With 0.3 um holds, the gate edges of the wide stack devices still pushed their nodes up to 0.25 V past VDDA. The holds are now 1.2 um (NMOS) and 2 um (PMOS).
 
 ## Level shifters
 
@@ -49,7 +71,7 @@ Each output is one static CMOS gate (inverter, NAND3, AOI21 or AOI211) followed 
 | level_up | `level_up in out out_n vddd vdda vss` |
 | level_down | `level_down in out vddd vdda vss` |
 | phases | `phases vdda vssa clk p1 p1_n p2 p2_n p1d p1d_n p2d p2d_n stb` |
-| switch_drive | `switch_drive vdda vssa p1 p2 p1d p2d run mode clear bit az az_n ci ci_n rv rv_n rg rg_n selb selb_n selc selc_n` |
+| switch_drive | `switch_drive vdda vssa p1 p1_n p2 p2_n p1d p1d_n p2d p2d_n run run_n mode clear bit bit_n az az_n ci ci_n rv rv_n rg selb selb_n selc selc_n` |
 
 ## Results
 
@@ -57,22 +79,30 @@ All figures are from the schematic at the three corners, without mismatch unless
 
 | bench | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|---|
-| phases_timing | p2 open after clk rise (ns) | 66.1 | 74.1 | 59.1 | 50 to 100 |
-| phases_timing | gap p2 to p1, 10% levels (ns) | 7.3 | 8.3 | 6.6 | at least 5 at ff_hot |
-| phases_timing | gap p1 to p2, 10% levels (ns) | 7.3 | 8.3 | 6.7 | at least 5 at ff_hot |
-| phases_timing | gap p1d and p2d (ns) | 3.6 | 3.9 | 3.4 | |
-| phases_timing | p1d, p2d delay, min to max (ns) | 19.4 to 23.7 | 21.3 to 27.8 | 17.4 to 21.2 | 15 to 30 |
-| phases_timing | VDDA current, 1 MHz, 150 fF load (uA) | 3.5 | 2.9 | 4.2 | |
-| phases_timing | VDDA current, clk held low (nA) | 0.24 | 1.1 | 4.7 | |
-| comparator_decision | decision time, 1 mV (ns) | 0.76 | 0.87 | 0.78 | 50 |
+| phases_timing | strobe after clk rise (ns) | 0.30 | 0.34 | 0.28 | |
+| phases_timing | p2 open after the strobe (ns) | 0.66 | 0.75 | 0.66 | above 0 |
+| phases_timing | gap p2 to p1, 10% levels (ns) | 7.0 | 7.4 | 7.4 | at least 5 at ff_hot |
+| phases_timing | gap p1 to p2, 10% levels (ns) | 7.0 | 7.4 | 7.4 | at least 5 at ff_hot |
+| phases_timing | gap p2d to p1d and p1d to p2d (ns) | 7.0, 7.1 | 7.4, 7.4 | 7.4, 7.4 | |
+| phases_timing | p1d, p2d after p1, p2, both edges (ns) | 0.45 to 0.46 | 0.53 to 0.54 | 0.43 | |
+| phases_timing | slowest 10 to 90% edge, 15 and 30 fF loads (ns) | 0.39 | 0.47 | 0.37 | 2 |
+| phases_timing | NOR stack and ramp nodes, min (V) and max above VDDA (V) | -0.18, 0.13 | -0.16, 0.13 | -0.19, 0.11 | |
+| phases_timing | VDDA current, 1 MHz (uA) | 1.51 | 1.28 | 1.77 | |
+| phases_timing | VDDA current, clk held high (nA) | 0.005 | 0.0001 | 5.3 | |
+| comparator_decision | decision time, 1 mV (ns) | 0.68 | 0.77 | 0.71 | 50 |
 | comparator_decision | threshold, up and down ramps (mV) | +0.25, -0.25 | +0.25, -0.25 | +0.25, -0.25 | within 10 |
-| comparator_decision | VDDA current with the 2 uA reference (uA) | 4.3 | 4.2 | 4.3 | |
-| comparator_decision | VDDA current, en low (nA) | 0.47 | 0.38 | 2.3 | |
+| comparator_decision | bit moved by a 0.8 V jump with the strobe high (cycles) | 0 | 0 | 0 | 0 |
+| comparator_decision | hold nodes, `set` and `reset`, min to max (V) | -0.088 to 3.32 | -0.079 to 3.00 | -0.094 to 3.64 | |
+| comparator_decision | VDDA current with the 2 uA reference (uA) | 4.29 | 4.23 | 4.34 | |
+| comparator_decision | VDDA current, en low (nA) | 0.54 | 0.51 | 2.2 | |
 | comparator_kick | common-mode charge a side at the strobe (fC) | -0.030 | -0.018 | -0.041 | |
-| comparator_kick | differential charge at the strobe (fC) | 6e-5 | 1e-4 | 4e-6 | |
+| comparator_kick | differential charge at the strobe (fC) | 5.4e-5 | 8.9e-5 | -1.6e-5 | |
 | comparator_kick | peak input step (mV) | 0.28 | 0.21 | 0.34 | |
-| switch_drive | wrong outputs over 256 input states | 0 | 0 | 0 | 0 |
-| switch_drive | slowest 10 to 90% edge into 50 fF (ns) | 0.50 | 0.62 | 0.47 | 5 |
+| comparator_kick | hold nodes, `set` and `reset`, min to max (V) | -0.088 to 3.32 | -0.078 to 3.00 | -0.094 to 3.64 | |
+| switch_drive | logic errors (256 states, nine clocked cycles) | 0 | 0 | 0 | 0 |
+| switch_drive | slowest 10 to 90% edge, 50 fF and 100 fF loads (ns) | 1.01 | 1.31 | 0.87 | 2 |
+| switch_drive | stack nodes, min to max (V) | -0.085 to 3.39 | -0.069 to 3.06 | -0.110 to 3.73 | -0.1 to VDDA + 0.1 |
+| switch_drive | VDDA current, held in phi2 (nA) | 0.005 | 0.00006 | 5.0 | |
 | level_shift | level_up delay, slower edge (ns) | 1.40 | 1.63 | 1.42 | 20 |
 | level_shift | level_down delay, slower edge (ns) | 0.54 | 0.85 | 0.46 | |
 | level_shift | VDDA current, settled (nA) | 0.002 | 0.00002 | 1.7 | |

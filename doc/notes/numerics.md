@@ -73,4 +73,6 @@ The bench changes are these:
 
 The figures do not depend on these settings. With the comparator inputs on vcm the charge was -405.3 aC with the sine clock and -405.5 aC with the pulse clock (vntol 1e-5, the one pulse run that passed). The signoff offset gave -4.551 and -4.556 aC at tt and -4.100 and -4.100 aC at ff_hot with gmin 1e-12 and 1e-13.
 
-We did not find which device evaluation makes the first Newton solve fail in the second kind. Setting ikp of the npn13G2 card to 1e-4 (the npn13G2l and npn13G2v value) in a local copy moved the tt failure from 9.32 us to 4.24 us, so that typo is not the cause. The convert script still uses a pulse clock and bridge edges, and was not run.
+We did not find which device evaluation makes the first Newton solve fail in the second kind. Setting ikp of the npn13G2 card to 1e-4 (the npn13G2l and npn13G2v value) in a local copy moved the tt failure from 9.32 us to 4.24 us, so that typo is not the cause. The later runs of the whole macro, and why one failed solve ends a run, are in the design notes (integration).
+
+These tables are from the first cut's phases block, sensor with `selft=0` and an integrator that rested in phi2. The offset figures of the present design are in the README.
