@@ -1,7 +1,9 @@
-.subckt sensor_core vdda vssa force sense emit selb selb_n selc selc_n vgu vcas
+.subckt sensor_core vdda vssa force sense emit selb selb_n selc selc_n vgu vcas selft=1
 
 * SENSOR
-XQ1 sense sense emit vssa npn13G2 Nx=1
+* The whole-macro transient benches pass selft=0, because the kit's self-heating network returned
+* NaN and stopped them at tt and ss_cold. The DC benches keep it.
+XQ1 sense sense emit vssa npn13G2 Nx=1 selft={selft}
 
 * UNIT ARRAY
 XA1 vdda vgu vcas force dump vssa vdda sensor_unit

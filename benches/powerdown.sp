@@ -37,7 +37,7 @@ Xbuf_aclk  aclk  aclk_l  vddd 0 sg13g2_buf_2
 
 * The sensor's self-heating is off because the kit's thermal network gives NaN at
 * -40 C while the sensor carries no current.
-Xmacro vdda 0 vddd 0 vref en_a run mode clear aclk bit 0 therm_analog
+Xmacro vdda 0 vddd 0 vref en_a run mode clear aclk bit 0 therm_analog sensor_selft=0
 
 .control
 set num_threads=1

@@ -29,7 +29,7 @@ RREF vref_source vref 100
 * The sensor's self-heating is off because the kit's thermal network gives NaN at
 * -40 C while the sensor carries no current. Its thermal time constant is about 5 ns,
 * so the settling figure does not depend on it.
-Xmacro vdda 0 vddd 0 vref en_a run mode clear aclk bit 0 therm_analog
+Xmacro vdda 0 vddd 0 vref en_a run mode clear aclk bit 0 therm_analog sensor_selft=0
 
 .control
 set num_threads=1
