@@ -2,16 +2,22 @@ namespace eval measure {
     namespace export *
 }
 
-# FIGURES FROM A LOG
-# Lines of the form "name = number", with the window that ngspice's meas adds after it allowed;
-# the last value of a name wins, as in the simulator's own output.
-proc measure::read_figures {path} {
+# A log's whole text; a missing log fails.
+proc measure::read_text {path} {
     if {![file exists $path]} {
         error "no log at $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# FIGURES FROM A LOG
+# Lines of the form "name = number", with the window that ngspice's meas adds after it allowed;
+# the last value of a name wins, as in the simulator's own output.
+proc measure::read_figures {path} {
+    set text [measure::read_text $path]
     set figures [dict create]
     foreach line [split $text "\n"] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s+(from|at|targ)\s*=.*)?\s*$} $line -> name value]} {
@@ -146,12 +152,7 @@ proc measure::count_error {count ideal} {
 
 # The logic reports each finished window as "window W count = C at T"; the first of window W is returned.
 proc measure::window_count {path window} {
-    if {![file exists $path]} {
-        error "no log at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $path]
     foreach line [split $text "\n"] {
         if {[regexp {^\s*window\s+(\d+)\s+count\s*=\s*(\d+)\s+at\s+\d+} $line -> found count]} {
             if {$found == $window} {
@@ -181,12 +182,7 @@ proc measure::worst_abs {values} {
 # ngspice's rusage report: iterations, accepted and rejected time points and the analysis time in
 # seconds. Each must be present; the last report in the log wins.
 proc measure::rusage {path} {
-    if {![file exists $path]} {
-        error "no log at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $path]
     set names {
         iterations {Total iterations}
         accepted {Accepted timepoints}
@@ -218,12 +214,7 @@ proc measure::per_cycle {count cycles} {
 # COMPARATOR BITSTREAM
 # The logic reports each sampled decision as "decision D at T"; the decisions come back in order.
 proc measure::decisions {path} {
-    if {![file exists $path]} {
-        error "no log at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $path]
     set bits {}
     foreach line [split $text "\n"] {
         if {[regexp {^\s*decision\s+(\S+)\s+at\s+\d+} $line -> bit]} {
