@@ -1,22 +1,22 @@
 .subckt phases vdda vssa clk p1 p1_n p2 p2_n p1d p1d_n p2d p2d_n stb
 
-* Every edge of a cycle falls in one of four bursts: the clk edge with the strobe and the phase
-* that opens, then one gap later the phase that closes. The gap cells ramp a small capacitor and end
-* in a regenerative edge, so nothing between the bursts moves but a linear ramp.
+* Every edge of a cycle falls in one of five bursts: at the rising clk edge the strobe, one gap
+* later the opening of p2 and one gap after that the closing of p1, and at the falling clk edge the
+* opening of p1 and one gap later the closing of p2. The gap cells ramp a small capacitor and end in
+* a regenerative edge, so nothing between the bursts moves but a linear ramp.
 
-* CLOCK LAG
-* The phases follow clk by eight gates and the strobe by two, so the latch has decided about
-* 0.7 ns before p2 opens and the integrator's output is let go.
-XL1 clk clk_1 vdda vssa phases_inverter
-XL2 clk_1 clk_2 vdda vssa phases_inverter
-XL3 clk_2 clk_3 vdda vssa phases_inverter
-XL4 clk_3 clk_4 vdda vssa phases_inverter
-XL5 clk_4 clk_5 vdda vssa phases_inverter
-XL6 clk_5 clk_6 vdda vssa phases_inverter
+XIC clk clk_n vdda vssa phases_inverter
+
+* STROBE LEAD
+* p2 opens one gap after the rising clk edge. The latch kick reaches the OTA outputs through the
+* preamplifier while Ci is still in the loop, and settles there before ci opens. With p2 opening
+* 0.7 ns after the strobe the kick left 10 to 16 aC a cycle on Ci, against 2 aC with the gap.
+XGL clk_n clk_lead_n vdda vssa phases_gap
+XIL clk_lead_n clk_lead vdda vssa phases_inverter
 
 * NON-OVERLAPPING PAIR
-XNO1 clk_5 phase2_late phase1 vdda vssa phases_nor
-XNO2 clk_6 phase1_late phase2 vdda vssa phases_nor
+XNO1 clk_n phase2_late phase1 vdda vssa phases_nor
+XNO2 clk_lead phase1_late phase2 vdda vssa phases_nor
 XG1 phase1 phase1_late vdda vssa phases_gap
 XG2 phase2 phase2_late vdda vssa phases_gap
 XO1 phase1 p1 p1_n vdda vssa phases_output
@@ -50,8 +50,8 @@ XMF ramp out vdda vdda sg13_hv_pmos w=0.3u l=0.45u ad=0.12p as=0.12p pd=1.4u ps=
 .ends phases_gap
 
 .subckt phases_inverter in out vdda vssa
-XMP1 out in vdda vdda sg13_hv_pmos w=0.6u l=0.45u ad=0.24p as=0.24p pd=2u ps=2u    $ one or two gates
-XMN1 out in vssa vssa sg13_hv_nmos w=0.3u l=0.45u ad=0.12p as=0.12p pd=1.4u ps=1.4u    $ one or two gates
+XMP1 out in vdda vdda sg13_hv_pmos w=1.2u l=0.45u ad=0.48p as=0.48p pd=3.2u ps=3.2u    $ a NOR input and a gap cell
+XMN1 out in vssa vssa sg13_hv_nmos w=0.6u l=0.45u ad=0.24p as=0.24p pd=2u ps=2u    $ a NOR input and a gap cell
 .ends phases_inverter
 
 .subckt phases_driver in out vdda vssa

@@ -19,7 +19,7 @@ Every figure below is from the schematic (no layout is drawn yet) and names the 
 
 @@RESULTS@@
 
-The transient benches start from zero with the supplies ramping, because the whole macro has no DC operating point that ngspice finds. The sensor keeps the kit's self-heating network in every bench. The logic rows, the model's agreement, the layout and the planted faults are not built yet. `signoff/pending` lists every open item with its reason.
+The transient benches start from zero with the supplies ramping, because the whole macro has no DC operating point that ngspice finds. The whole-macro transients and the DC deck of their ideal counts switch off the sensor's self-heating, because the kit's thermal network returned NaN and stopped the convert runs at tt and ss_cold (design notes, integration). The DC trim bench keeps it. The logic rows, the model's agreement, the layout and the planted faults are not built yet. `signoff/pending` lists every open item with its reason.
 
 ## Simulation cost and CI
 

@@ -22,7 +22,7 @@ The first cut's whole-macro transient took about 2.4 hours a corner on the machi
 | 0 to 36 us | 282343 | 56797 | 24737 | 507 s |
 | 0 to 52 us | 432433 | 86778 | | 782 s |
 
-Over the 16 converting cycles from 36 to 52 us that is 9380 iterations, 1874 accepted points and 17.2 s a cycle. The flattened macro had 379 MOS (359 in the analog top, 20 in the five kit buffers) and 10 npn13G2. A profile of the earlier sessions put about half of the time steps in the phases block, where six rppd delays and a second non-overlap pair gave about ten separate switching instants a cycle.
+Over the 16 converting cycles from 36 to 52 us that is 9380 iterations, 1874 accepted points and 17.2 s a cycle. The flattened macro had 379 MOS (359 in the analog top, 20 in the five kit buffers) and 10 npn13G2. A profile of the first cut put about half of the time steps in the phases block, where six rppd delays and a second non-overlap pair gave about ten separate switching instants a cycle.
 
 The fixes are design changes:
 
@@ -30,6 +30,8 @@ The fixes are design changes:
 - The logic clocks the analog blocks only in the last three cycles of the 32-cycle wait. The first cut clocked all of them, and they cost as much as converting cycles.
 - The sensor's high-current select is set and cleared in switch_drive by holds on the rising edges of p2 and p1, so the sensor step shares a burst with the switches that start the phase.
 - switch_drive and the comparator lost 9 MOS, and every stack node is held. The macro now has 355 MOS.
+
+A scratch run of the present design at tt (45 us, tight settings) took 1068 accepted points a cycle over its last nine cycles: 490 within 30 ns of the rising clock crossing, 510 within 30 ns of the falling one, and about 70 in the rest of the cycle. The steps are in the bursts, about 250 accepted points each. The bridge reads the clock sine at the first time point past its threshold, so each burst starts up to one step of 20 ns late.
 
 @@COST_TABLE@@
 
@@ -58,8 +60,25 @@ The whole-macro transient decks use gear integration with reltol 1e-4, gmin 1e-1
 
 We found why one failed Newton solve ends the run. ngspice's OSDI devices (every MOS and the rsil and rppd resistors here) evaluate at the previous Newton iterate, and after a rejected time point ngspice retries from the last iterate, not from the accepted solution (we read this in the ngspice OSDI load routine). Once a solve diverges, every retry starts from the diverged state, down to a step of 2e-20 s. With self-heating on, the npn's thermal node then reports NaN. Looser settings take longer steps into the switching bursts, so the first solve fails more often.
 
-We also tried these, none of which reached the conversion: `itl4` 50 and 200 (stops earlier), `vntol=1e-5 abstol=1e-11`, `maxord=2`, the sensor with `selft=0`, and a scratch npn card without quasi-saturation (rci and qco at zero). Tight settings too stopped in 4 of 6 runs at tt within 17 us while the logic still clocked the whole wait, where nothing balances the integrator. @@TIGHT_RUNS@@
+We also tried these, none of which reached the conversion: `itl4` 50 and 200 (stops earlier), `vntol=1e-5 abstol=1e-11`, `maxord=2`, the sensor with `selft=0`, and a scratch npn card without quasi-saturation (rci and qco at zero). Tight settings too stopped in 4 of 6 runs at tt within 17 us while the logic still clocked the whole wait, where nothing balances the integrator. With the idle fix, the tight runs of 40 to 80 us that we made at the three corners ran through. The full-length runs that still stopped are in the next section.
 
 The tight settings cost the iterations that the plan's goal of 1000 a cycle does not allow, so that goal stands open in the pending list with its measured figure.
 
-The kit's npn13G2 card sets `ikp` to `.00E-04`, which is zero, where the npn13G2l and npn13G2v cards have 1.00E-04. A local copy with the value restored moved a stop but did not remove it, so the kit is used as installed. The sensor keeps its self-heating in every bench, as the kit's card has it. Only the nine dump replicas set `selft=0`. They carry no current in the 10 uA state, where the kit's thermal network stalls, and their voltage is never sampled.
+The kit's npn13G2 card sets `ikp` to `.00E-04`, which is zero, where the npn13G2l and npn13G2v cards have 1.00E-04. A local copy with the value restored moved a stop but did not remove it, so the kit is used as installed.
+
+## Sensor self-heating in the whole-macro transients (design failure, open)
+
+The plan keeps the kit's models unchanged, the sensor's self-heating included. With it, the whole-macro transient stopped at two of three corners, each time with "the temperature limiting function received NaN" from the sensor's thermal network, then "timestep too small" on the sensor:
+
+| run (signoff sim, tight settings, sensor `selft=1`) | result |
+|---|---|
+| convert, tt | stopped at 278.3 us, 13 cycles before the end |
+| convert, ss_cold | stopped at 46.8 us, the 13th converting cycle |
+| convert, ff_hot | ran: count 111, ideal 110.58 from the DC dV310 of 43.195 mV, 4815 iterations a cycle |
+| convert_d13, tt | ran: count 37, ideal 37.028 from the DC dV13 of 28.928 mV, margin 3.72 |
+| convert_d13, ss_cold | stopped at 46.8 us, as convert |
+| convert_d13, ff_hot | ran: count 50, ideal 50.268 from the DC dV13 of 39.272 mV, margin 5.02 |
+
+Three scratch runs at ss_cold with the sensor's self-heating on also stopped, at 71.3 us with a 18 ns step limit, at 31.8 us with 10 fF on every unit cell's cascode node, and at 55.8 us with the select drivers five times weaker. With `selft=0` on the sensor a scratch run at ss_cold ran 80 us. The kit's thermal node is a temperature, and at -40 C an iterate need only swing it by 233 K to reach 0 K, which is where we expect the NaN to come from. We did not confirm that.
+
+So the whole-macro transient decks (convert, convert_d13, settings, offset, powerdown and wake) set `selft=0` on the sensor, and the DC deck that gives their ideal counts does the same, so that the count and its ideal come from one model. The trim bench keeps the self-heating, so the reading and the series-resistance rows see it. @@SELFT@@ The nine dump replicas set `selft=0` in every bench. They carry no current in the 10 uA state, where the kit's thermal network stalls, and their voltage is never sampled.

@@ -1,6 +1,6 @@
 # Wake and power-down
 
-The whole macro (`analog/therm_analog.sp`) is started from power-down in two benches. `benches/wake.sp` ramps the supplies from zero with EN low, raises EN at 5 us and holds the logic outputs in reset (run low, mode high, aclk low). `benches/powerdown.sp` drives the macro from the control logic in `d_cosim`, lets it convert, and drops EN at 50.2 us, mid-cycle. Both start from zero with `uic`, because the macro has no DC operating point that ngspice finds (see below).
+The whole macro (`analog/therm_analog.sp`) is started from power-down in two benches. `benches/wake.sp` ramps the supplies from zero with EN low, raises EN at 5 us and holds the logic outputs in their idle state (run low, mode high, clear and aclk high). `benches/powerdown.sp` drives the macro from the control logic in `d_cosim`, lets it convert, and drops EN at 50.2 us, mid-cycle. Both start from zero with `uic`, because the macro has no DC operating point that ngspice finds (see below).
 
 ## Figures
 
@@ -12,7 +12,7 @@ The whole macro (`analog/therm_analog.sp`) is started from power-down in two ben
 
 ## Results
 
-All figures are from the schematic, with the sensor's self-heating off (`sensor_selft=0`).
+All figures are from the schematic of the first cut, with the sensor's self-heating off (`sensor_selft=0`). The README gives those of the present design, whose phases, switch drive and idle state differ.
 
 | bench | corner | figure | value |
 |---|---|---|---|
