@@ -77,17 +77,20 @@ XMNCC1 hold_c p1 vssa vssa sg13_hv_nmos w=1u l=0.45u ad=0.4p as=0.4p pd=2.8u ps=
 XMNCC2 hold_c run_n vssa vssa sg13_hv_nmos w=1u l=0.45u ad=0.4p as=0.4p pd=2.8u ps=2.8u    $ clear
 
 * SELB = MODE | HOLD_B
+* The array switches are PMOS, so a falling select turns one on. The select drivers fall fast and
+* rise slowly, so each unit cell's steering pair makes before it breaks and the cell node never
+* floats with its current source pushing into it.
 XMPSB1 selb_high mode vdda vdda sg13_hv_pmos w=4u l=0.45u ad=1.6p as=1.6p pd=8.8u ps=8.8u    $ two in series, 100 fF
 XMPSB2 selb_n hold_b selb_high vdda sg13_hv_pmos w=4u l=0.45u ad=1.6p as=1.6p pd=8.8u ps=8.8u    $ two in series, 100 fF
 XMPSBH selb_high hold_b_n vdda vdda sg13_hv_pmos w=2u l=0.45u ad=0.8p as=0.8p pd=4.8u ps=4.8u    $ holds selb_high while hold_b is high
-XMNSB2 selb_n mode vssa vssa sg13_hv_nmos w=1.5u l=0.45u ad=0.6p as=0.6p pd=3.8u ps=3.8u    $ 100 fF
-XMNSB3 selb_n hold_b vssa vssa sg13_hv_nmos w=1.5u l=0.45u ad=0.6p as=0.6p pd=3.8u ps=3.8u    $ 100 fF
-XMPSBO selb selb_n vdda vdda sg13_hv_pmos w=3u l=0.45u ad=1.2p as=1.2p pd=6.8u ps=6.8u    $ 100 fF
-XMNSBO selb selb_n vssa vssa sg13_hv_nmos w=1.5u l=0.45u ad=0.6p as=0.6p pd=3.8u ps=3.8u    $ 100 fF
+XMNSB2 selb_n mode vssa vssa sg13_hv_nmos w=3u l=0.45u ad=1.2p as=1.2p pd=6.8u ps=6.8u    $ fast fall, 100 fF
+XMNSB3 selb_n hold_b vssa vssa sg13_hv_nmos w=3u l=0.45u ad=1.2p as=1.2p pd=6.8u ps=6.8u    $ fast fall, 100 fF
+XMPSBO selb selb_n vdda vdda sg13_hv_pmos w=1.5u l=0.45u ad=0.6p as=0.6p pd=3.8u ps=3.8u    $ slow rise, 100 fF
+XMNSBO selb selb_n vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.8p as=0.8p pd=4.8u ps=4.8u    $ fast fall, low threshold
 
 * SELC = HOLD_C
-XMPSCO selc hold_c_n vdda vdda sg13_hv_pmos w=3u l=0.45u ad=1.2p as=1.2p pd=6.8u ps=6.8u    $ 100 fF
-XMNSCO selc hold_c_n vssa vssa sg13_hv_nmos w=1.5u l=0.45u ad=0.6p as=0.6p pd=3.8u ps=3.8u    $ 100 fF
-XMPSCN selc_n hold_c vdda vdda sg13_hv_pmos w=3u l=0.45u ad=1.2p as=1.2p pd=6.8u ps=6.8u    $ 100 fF
-XMNSCN selc_n hold_c vssa vssa sg13_hv_nmos w=1.5u l=0.45u ad=0.6p as=0.6p pd=3.8u ps=3.8u    $ 100 fF
+XMPSCO selc hold_c_n vdda vdda sg13_hv_pmos w=1.5u l=0.45u ad=0.6p as=0.6p pd=3.8u ps=3.8u    $ slow rise, 100 fF
+XMNSCO selc hold_c_n vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.8p as=0.8p pd=4.8u ps=4.8u    $ fast fall, low threshold
+XMPSCN selc_n hold_c vdda vdda sg13_hv_pmos w=1.5u l=0.45u ad=0.6p as=0.6p pd=3.8u ps=3.8u    $ slow rise, 100 fF
+XMNSCN selc_n hold_c vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.8p as=0.8p pd=4.8u ps=4.8u    $ fast fall, low threshold
 .ends

@@ -24,10 +24,10 @@ inverter chain on the kit, and R15 to R19 from a reading of the revised plan.
      - serious
      - The comparator was strobed at the rising clock edge and phi2 opened a few ns later, so 0.3 to
        2 fC of latch kick a cycle stayed on Ci. That is 1.6 to 14 counts in 256 cycles.
-     - A preamplifier isolates the latch. The latch decides about 0.7 ns before phi2 opens and is
-       reset when phi2 closes again, early in phi2 with the loop closed, never while a summing-node
-       switch opens. The first cut also held phi2 closed 65 ns after the strobe. That extension is
-       gone (see R12).
+     - A preamplifier isolates the latch, and phi2 opens one gap (about 7.5 ns) after the strobe,
+       so the kick settles with Ci in the loop. The latch is reset when phi2 closes again, early in
+       phi2, never while a summing-node switch opens. The first cut held phi2 closed 65 ns after
+       the strobe.
      - ``offset`` bench (charge a cycle at both supplies, 10.9 uV worst at the three corners),
        ``convert`` bench count rows
    * - R2
@@ -132,7 +132,7 @@ inverter chain on the kit, and R15 to R19 from a reading of the revised plan.
      - At most six switching instants a cycle, fast edges, any delay ending in a regenerative edge.
        At most 1000 Newton iterations a cycle, printed by the bench and held by a goal.
      - ``convert`` bench prints ``iterations_per_cycle`` and ``cpu_minutes``, bounded by a goal in
-       the project's configuration. The phases block now has four bursts a cycle (``phases_timing``
+       the project's configuration. The phases block now has five bursts a cycle (``phases_timing``
        block bench). Not met: @@R12@@
    * - R13
      - serious

@@ -20,18 +20,21 @@ The strobe rises at the rising clk edge and stays high through phi1, until p2 ri
 
 ## Phases
 
-Every edge of a cycle falls in one of four bursts. At the rising clk edge the strobe rises, and p2 and p2d open about 0.7 ns later. One gap later p1 and p1d close. The falling clk edge opens p1 and p1d, and one gap later p2 and p2d close and the strobe falls. The block has no other switching instant, so the whole-macro transient follows four bursts a cycle instead of the ten of the first cut.
+Every edge of a cycle falls in one of five bursts. At the rising clk edge the strobe rises. One gap later p2 and p2d open, and one gap after that p1 and p1d close. The falling clk edge opens p1 and p1d, and one gap later p2 and p2d close and the strobe falls. The block has no other switching instant, so the whole-macro transient follows five bursts a cycle instead of the ten of the first cut.
 
-- `clk` passes six small inverters before the non-overlap pair. The strobe gate takes `clk` before them, so the latch decides about 0.7 ns before p2 opens and the OTA outputs are let go.
+- A gap cell delays the opening of p2 after the strobe. The latch kick reaches the OTA outputs through the preamplifier while Ci is still in the loop, and settles before ci opens.
 - A NOR pair gives the non-overlap. Each NOR reads the other phase through a gap cell, which delays only the falling phase.
-- In a gap cell a long PMOS (0.3/6 um) charges 14 fF of cap_cmim, so the ramp is close to linear and costs the simulator few steps. An inverter reads the ramp, and a small PMOS on its output pulls the ramp to the rail once it flips, so the edge that leaves the cell is regenerative. The rising phase resets the ramp at once through a wide NMOS.
+- In a gap cell a long PMOS (0.3/6 um) charges 14 fF of cap_cmim, so the ramp is close to linear and costs the simulator few steps. An inverter reads the ramp, and a small PMOS on its output pulls the ramp to the rail once it flips, so the edge that leaves the cell is regenerative. The rising input resets the ramp at once through a wide NMOS.
 - p1d and p2d are p1 and p2 through four more inverters, about 0.5 ns later on both edges, so the summing-node switches open before the plate switches. They keep the gap of the pair.
 - `stb` is `clk` or not p2. It rises at the rising clk edge while p2 is still closed, and falls only when p2 closes again. The latch reset kick therefore lands in the closed loop early in phi2, never while a summing-node switch opens.
 - Each NOR has a small NMOS that holds its PMOS stack node low while the outer input is high, so no node floats.
 
 With `clk` held high, as the idle logic holds it, the block rests with p1 and p1d high and draws only leakage.
 
-We replaced the first cut's phases, which set a 65 ns phi2 extension, a 20 ns delayed pair and two gaps by rppd and cap_cmim delays read by long inverters. Its slow ramps and the separate instants took about half of the whole macro's time steps (design notes, integration). A Schmitt trigger in the gap cell pushed its internal node to -0.28 V when it flipped, so the cell now uses the inverter with the feedback PMOS.
+We replaced the first cut's phases, which set a 65 ns phi2 extension, a 20 ns delayed pair and two gaps by rppd and cap_cmim delays read by long inverters. Its slow ramps and separate instants took about half of the whole macro's time steps (design notes, integration). Two failures on the way:
+
+- A Schmitt trigger in the gap cell pushed its internal node to -0.28 V when it flipped, so the cell now uses the inverter with the feedback PMOS.
+- With p2 opening only 0.7 ns after the strobe, as in a first version with four bursts, the offset bench gave 6.5 aC a cycle at ss_cold and 2.97 V, 10.5 and 13.8 aC at tt and 15.5 aC at ff_hot and 3.63 V (up to 25.9 uV against the 30 uV row), where the first cut had about 4 aC. A scratch copy of the same deck with the p2 opening one gap after the strobe gave 1.9 aC a cycle at ff_hot and 3.63 V. The gap costs one more burst a cycle.
 
 ## Switch drive
 
@@ -80,15 +83,15 @@ All figures are from the schematic at the three corners, without mismatch unless
 | bench | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|---|
 | phases_timing | strobe after clk rise (ns) | 0.30 | 0.34 | 0.28 | |
-| phases_timing | p2 open after the strobe (ns) | 0.66 | 0.75 | 0.66 | above 0 |
+| phases_timing | p2 open after the strobe (ns) | 7.5 | 7.9 | 7.9 | |
 | phases_timing | gap p2 to p1, 10% levels (ns) | 7.0 | 7.4 | 7.4 | at least 5 at ff_hot |
 | phases_timing | gap p1 to p2, 10% levels (ns) | 7.0 | 7.4 | 7.4 | at least 5 at ff_hot |
 | phases_timing | gap p2d to p1d and p1d to p2d (ns) | 7.0, 7.1 | 7.4, 7.4 | 7.4, 7.4 | |
-| phases_timing | p1d, p2d after p1, p2, both edges (ns) | 0.45 to 0.46 | 0.53 to 0.54 | 0.43 | |
+| phases_timing | p1d, p2d after p1, p2, both edges (ns) | 0.45 to 0.46 | 0.52 to 0.54 | 0.43 | |
 | phases_timing | slowest 10 to 90% edge, 15 and 30 fF loads (ns) | 0.39 | 0.47 | 0.37 | 2 |
-| phases_timing | NOR stack and ramp nodes, min (V) and max above VDDA (V) | -0.18, 0.13 | -0.16, 0.13 | -0.19, 0.11 | |
-| phases_timing | VDDA current, 1 MHz (uA) | 1.51 | 1.28 | 1.77 | |
-| phases_timing | VDDA current, clk held high (nA) | 0.005 | 0.0001 | 5.3 | |
+| phases_timing | NOR stack and ramp nodes, min (V) and max above VDDA (V) | -0.18, 0.13 | -0.16, 0.13 | -0.20, 0.11 | |
+| phases_timing | VDDA current, 1 MHz (uA) | 1.73 | 1.45 | 2.06 | |
+| phases_timing | VDDA current, clk held high (nA) | 0.005 | 0.0001 | 5.2 | |
 | comparator_decision | decision time, 1 mV (ns) | 0.68 | 0.77 | 0.71 | 50 |
 | comparator_decision | threshold, up and down ramps (mV) | +0.25, -0.25 | +0.25, -0.25 | +0.25, -0.25 | within 10 |
 | comparator_decision | bit moved by a 0.8 V jump with the strobe high (cycles) | 0 | 0 | 0 | 0 |

@@ -26,18 +26,18 @@ Over the 16 converting cycles from 36 to 52 us that is 9380 iterations, 1874 acc
 
 The fixes are design changes:
 
-- The phases block has four bursts a cycle and no slow delay except the two gap ramps (design notes, clocking). The 65 ns phi2 extension is gone, because the preamplifier alone keeps the latch kick off Ci (offset bench).
+- The phases block has five bursts a cycle and no slow delay except the three gap ramps (design notes, clocking). The 65 ns phi2 extension became one gap of about 7.5 ns between the strobe and the opening of p2.
 - The logic clocks the analog blocks only in the last three cycles of the 32-cycle wait. The first cut clocked all of them, and they cost as much as converting cycles.
 - The sensor's high-current select is set and cleared in switch_drive by holds on the rising edges of p2 and p1, so the sensor step shares a burst with the switches that start the phase.
 - switch_drive and the comparator lost 9 MOS, and every stack node is held. The macro now has 355 MOS.
 
-A scratch run of the present design at tt (45 us, tight settings) took 1068 accepted points a cycle over its last nine cycles: 490 within 30 ns of the rising clock crossing, 510 within 30 ns of the falling one, and about 70 in the rest of the cycle. The steps are in the bursts, about 250 accepted points each. The bridge reads the clock sine at the first time point past its threshold, so each burst starts up to one step of 20 ns late.
+A scratch run at tt of the four-burst phases, before the strobe gap was added (45 us, tight settings), took 1068 accepted points a cycle over its last nine cycles: 490 within 30 ns of the rising clock crossing, 510 within 30 ns of the falling one, and about 70 in the rest of the cycle. The steps are in the bursts, about 250 accepted points each. The bridge reads the clock sine at the first time point past its threshold, so each burst starts up to one step of 20 ns late.
 
 @@COST_TABLE@@
 
 ## Node extremes
 
-Scratch copies of the convert deck (45 us, the last 14 cycles clocked, tight settings) saved every stack node of switch_drive, the comparator's latch and hold nodes and the phases' NOR stack and ramp nodes, and printed their extremes from 30 us on:
+Scratch copies of the convert deck (45 us, the last 14 cycles clocked, tight settings) saved every stack node of switch_drive, the comparator's latch and hold nodes and the phases' NOR stack and ramp nodes (with the four-burst phases, before the strobe gap was added), and printed their extremes from 30 us on:
 
 | corner | lowest node | highest node above VDDA |
 |---|---|---|
