@@ -55,6 +55,8 @@ Each hold is a cross-coupled pair with weak PMOS, set through an NMOS stack and 
 
 Every node inside a series stack has a small device to its stack's rail, gated by the complement of the device between the node and the output. The set stack nodes of the holds are held high instead, so that p2 rising shares no charge onto the hold nodes.
 
+The array's steering switches are PMOS, so a falling select turns one on. The select drivers fall fast (about 0.4 ns) and rise slowly (1.5 ns at ss_cold), so each unit cell's pair of switches makes before it breaks. With equal edges the cell node could float for a moment with its cascode current source pushing into it. The change did not remove the stops of the full-length whole-macro transients (design notes, integration).
+
 We met two failures on the way:
 
 - The first version held the nodes of the NMOS stacks high, through PMOS gated by the device below. In the three-device stacks the upper node then reached its hold only through an NMOS, which cannot pass a high level. `rv_low1` and `rg_low1` floated and were pushed to 4.1 V at tt by gate coupling. These nodes are now held low by NMOS.
@@ -103,9 +105,9 @@ All figures are from the schematic at the three corners, without mismatch unless
 | comparator_kick | peak input step (mV) | 0.28 | 0.21 | 0.34 | |
 | comparator_kick | hold nodes, `set` and `reset`, min to max (V) | -0.088 to 3.32 | -0.078 to 3.00 | -0.094 to 3.64 | |
 | switch_drive | logic errors (256 states, nine clocked cycles) | 0 | 0 | 0 | 0 |
-| switch_drive | slowest 10 to 90% edge, 50 fF and 100 fF loads (ns) | 1.01 | 1.31 | 0.87 | 2 |
-| switch_drive | stack nodes, min to max (V) | -0.085 to 3.39 | -0.069 to 3.06 | -0.110 to 3.73 | -0.1 to VDDA + 0.1 |
-| switch_drive | VDDA current, held in phi2 (nA) | 0.005 | 0.00006 | 5.0 | |
+| switch_drive | slowest 10 to 90% edge, 50 fF and 100 fF loads (ns) | 1.17 | 1.52 | 1.01 | 2 |
+| switch_drive | stack nodes, min to max (V) | -0.086 to 3.39 | -0.069 to 3.06 | -0.112 to 3.73 | -0.1 to VDDA + 0.1 |
+| switch_drive | VDDA current, held in phi2 (nA) | 0.005 | 0.00006 | 5.1 | |
 | level_shift | level_up delay, slower edge (ns) | 1.40 | 1.63 | 1.42 | 20 |
 | level_shift | level_down delay, slower edge (ns) | 0.54 | 0.85 | 0.46 | |
 | level_shift | VDDA current, settled (nA) | 0.002 | 0.00002 | 1.7 | |

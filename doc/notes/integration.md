@@ -66,7 +66,22 @@ The tight settings cost the iterations that the plan's goal of 1000 a cycle does
 
 The kit's npn13G2 card sets `ikp` to `.00E-04`, which is zero, where the npn13G2l and npn13G2v cards have 1.00E-04. A local copy with the value restored moved a stop but did not remove it, so the kit is used as installed.
 
-## Sensor self-heating in the whole-macro transients (design failure, open)
+## Full-length whole-macro runs (design failure, open)
+
+Runs of 40 to 80 us ran through at every corner, but the full-length runs still stop with "timestep too small" on the sensor npn. Each stop falls one gap after a clock edge, where p1 or p2 closes, Ci or the autozero switch closes and the sensor current steps:
+
+| design | run (tight settings) | result |
+|---|---|---|
+| four bursts, sensor `selft=1` | convert at tt, ss_cold, ff_hot | stopped at 278.3 us and 46.8 us, ran at ff_hot |
+| four bursts, `selft=0` | scratch convert at ss_cold | stopped at 240.8 us |
+| five bursts, `selft=0` | convert at tt, ss_cold | stopped at 107.8 us and 64.8 us |
+| five bursts, `selft=0` | settings check, D13 at tt and D310 at ss_cold | stopped at 75.3 us and 64.8 us |
+| five bursts, make-before-break selects | convert_d13 at tt, convert and convert_d13 at ss_cold | stopped at 122.8 us, 43.8 us and 43.8 us |
+@@FULLROWS@@
+
+Each stop is one failed Newton solve that ngspice cannot recover from (simulator settings, above). We have not found which device evaluation diverges first. The make-before-break selects were one guess, since a unit cell whose steering pair is off for a moment pushes its current into a floating node. They did not remove the stops. The rows whose runs stop stand in the pending list with this reason.
+
+## Sensor self-heating in the whole-macro transients
 
 The plan keeps the kit's models unchanged, the sensor's self-heating included. With it, the whole-macro transient stopped at two of three corners, each time with "the temperature limiting function received NaN" from the sensor's thermal network, then "timestep too small" on the sensor:
 
