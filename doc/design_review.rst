@@ -72,8 +72,9 @@ inverter chain on the kit, and R15 to R19 from a reading of the revised plan.
      - serious (CI time)
      - The fault pass reran the longest transient after the main pass, two 15-minute runs in series.
      - Whole-macro transient at most 10 minutes a corner. Planted faults aim at short DC or AC rows.
-     - ``convert`` bench, CPU minutes a corner, recorded in the README. Not met: @@R7@@ The planted
-       faults are not built yet.
+     - ``convert`` bench, CPU minutes a corner, recorded in the README. Not met: the convert
+       run took 40.6 CPU minutes at tt and 38.0 at ff_hot in the clean-clone CI run of 2026-12-22.
+       The whole CI took 43 minutes on 8 cores. The planted faults are not built yet.
    * - R8
      - minor
      - With outputs changing together, the count bench would run both conversions, about 545 cycles.
@@ -133,12 +134,15 @@ inverter chain on the kit, and R15 to R19 from a reading of the revised plan.
        At most 1000 Newton iterations a cycle, printed by the bench and held by a goal.
      - ``convert`` bench prints ``iterations_per_cycle`` and ``cpu_minutes``, bounded by a goal in
        the project's configuration. The phases block now has five bursts a cycle (``phases_timing``
-       block bench). Not met: @@R12@@
+       block bench). Not met: 5566 iterations a clocked cycle at tt and 5227 at
+       ff_hot in that run, from 9380 in the first cut. Looser settings stopped the run (design notes,
+       integration), so the goal stands in the pending list.
    * - R13
      - serious
      - Settings that survive on one host stop with "timestep too small" on another.
      - Settings chosen by comparison with gear and reltol 1e-4, recorded.
-     - ``make settings-check`` (outside CI), recorded in the design notes (integration). Every
+     - ``make settings-check`` (outside CI), run once and recorded in the design notes
+       (integration). Every
        looser setting tried stopped in the first cycles after the clock started, so the transient
        decks use the tight settings and the comparison has nothing to choose between.
    * - R14

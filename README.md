@@ -17,7 +17,26 @@ angle-therm is a hard-macro die-temperature sensor for IHP SG13G2, placed once p
 
 Every figure below is from the schematic (no layout is drawn yet) and names the run that made it. The sign-off itself is `signoff run signoff/angle_therm.toml`, which CI runs whole; what is not met stands in `signoff/pending`.
 
-@@RESULTS@@
+| row | limit | result | run |
+|---|---|---|---|
+| temp_error | 1.5 C (stretch 0.5 C) | 0.244 C, worst of 30 samples at each corner and supply | `.ci/run` of 2026-12-22, trim bench, schematic |
+| series_resistance | 0.3 C (stretch 0.1 C) | 0.0117 C, worst of the same 180 runs | the same run, trim bench, schematic |
+| leakage into `force` at 125 C (design review R6) | 150 pA | 77.6 to 109.5 pA | the same run, trim bench, schematic |
+| wake | 20 us | 5.34 us worst (tt), 5.18 us at ss_cold, 4.85 us at ff_hot | the same run, wake bench, schematic |
+| powerdown_current | 200 nA | 22.0 nA at ff_hot | the same run, powerdown bench, schematic |
+| ota_phase_margin | 60 deg | 91.2 deg worst (ff_hot) | the same run, loop bench, schematic |
+| cmfb_phase_margin | 60 deg | 65.6 deg worst (ff_hot) | the same run, loop bench, schematic |
+| ota_dc_gain (project row) | 80 dB | 93.1 dB worst | the same run, loop bench, schematic |
+| logic_reset | 0 unknown outputs | 0 | the same run, reset bench (Icarus) |
+| count_typical | 1 count | 0.344 count at tt: count 82 against an ideal 81.656 from dV310 = 31.897 mV | the same run, convert bench, schematic |
+| count | 1 count | 0.215 count at ff_hot (111 against 110.785). Not measured at ss_cold, where ngspice stops the run at 43.8 us (pending) | the same run, convert bench, schematic |
+| active_current | 100 uA | 55.5 uA at tt, averaged over the 256 converting cycles | the same run, convert bench, schematic |
+| count_d13 (project row) | 1 count | 0.297 count at ff_hot (50 against 50.297). Not measured at tt and ss_cold, where ngspice stops the run (pending) | the same run, convert_d13 bench, schematic |
+| stuck_mode_margin (project row) | 2 counts | 5.095 counts at ff_hot. Not measured at tt and ss_cold (pending) | the same run, convert_d13 bench, schematic |
+| converter_offset (project row) | 30 uV | 3.7 to 5.9 uV at tt, ss_cold and 2.97 V, and at ff_hot at both supplies. Not measured at tt and ss_cold with 3.63 V, where ngspice stops the run (pending) | the same run, offset bench, schematic |
+| iterations_per_cycle (goal, plan) | 1000 | 5566 at tt, 5227 at ff_hot (pending) | the same run, convert bench, schematic |
+
+The run was a whole `.ci/run` of the commit before this README's figures were written in, on a clean clone with an empty HOME on 2026-12-22, on 8 cores. It took 43 minutes, with `make settings-check` running beside it for its first few minutes.
 
 The transient benches start from zero with the supplies ramping, because the whole macro has no DC operating point that ngspice finds. The whole-macro transients and the DC deck of their ideal counts switch off the sensor's self-heating, because the kit's thermal network returned NaN and stopped the convert runs at tt and ss_cold (design notes, integration). The DC trim bench keeps it. The logic rows, the model's agreement, the layout and the planted faults are not built yet. `signoff/pending` lists every open item with its reason.
 
@@ -25,7 +44,13 @@ The transient benches start from zero with the supplies ramping, because the who
 
 The whole-macro transients (convert, convert_d13, offset, powerdown and wake) are the costly part of CI. They use gear integration with reltol 1e-4, gmin 1e-12 and trtol 1, the same settings as every other bench. Every looser setting we tried, trapezoidal or gear with reltol 2e-4 and 1e-3, stopped with "timestep too small" in the first cycles after the analog clock started, at one corner or more (design notes, integration). `make settings-check` runs the comparison that a looser choice would need, 64 cycles at every corner in both modes, and is not part of CI. With the tight settings the chosen and the tight run are the same.
 
-@@COST@@
+| bench | corner | iterations a clocked cycle | CPU minutes (rusage analysis time) |
+|---|---|---|---|
+| convert | tt | 5566 | 40.6 |
+| convert | ff_hot | 5227 | 38.0 |
+| convert_d13 | ff_hot | 5234 | 28.4 |
+
+The first cut took 9380 iterations a converting cycle and clocked the whole wait, so its convert run took about 2.4 hours a corner on this host. The plan's goal of 1000 iterations a cycle is not met and stands in `signoff/pending`. signoff runs each bench at each corner on a core of its own, and the whole-macro runs take about 240 CPU minutes in all when every one runs to its end, so CI needs at least 4 cores to finish inside its two hours, and took 43 minutes on 8. The convert and convert_d13 benches time out at 80 and 70 minutes.
 
 ## Set-up
 

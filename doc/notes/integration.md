@@ -33,7 +33,7 @@ The fixes are design changes:
 
 A scratch run at tt of the four-burst phases, before the strobe gap was added (45 us, tight settings), took 1068 accepted points a cycle over its last nine cycles: 490 within 30 ns of the rising clock crossing, 510 within 30 ns of the falling one, and about 70 in the rest of the cycle. The steps are in the bursts, about 250 accepted points each. The bridge reads the clock sine at the first time point past its threshold, so each burst starts up to one step of 20 ns late.
 
-@@COST_TABLE@@
+The clean-clone `.ci/run` of 2026-12-22 (five bursts, make-before-break selects, tight settings, eight runs side by side) gave 5566 iterations and 1150 accepted points a clocked cycle for convert at tt (40.6 CPU minutes), 5227 and 1125 at ff_hot (38.0 minutes), and 5234 iterations for convert_d13 at ff_hot (28.4 minutes). That is 1.7 times fewer iterations a converting cycle than the first cut, and the unclocked wait saves about 30 cycles a run, but it is five times the plan's goal of 1000.
 
 ## Node extremes
 
@@ -54,13 +54,15 @@ The whole-macro transient decks use gear integration with reltol 1e-4, gmin 1e-1
 |---|---|---|---|
 | trap, reltol 1e-3 | stopped at 37.8 us | stopped at 0.26 us | stopped at 30.3 us |
 | gear, reltol 1e-3 | stopped at 34.8 us | stopped at 35.8 us | stopped at 35.3 us |
-| gear, reltol 2e-4, trtol 1 | (not finished) | stopped at 34.8 us | (not finished) |
+| gear, reltol 2e-4, trtol 1 | ended by us before the end | stopped at 34.8 us | ended by us before the end |
 | trap, reltol 1e-4 (before the idle fix) | stopped at 33.8 us | | |
 | gear, reltol 1e-4, trtol 1 | ran to 70 us | ran to 70 us | ran to 70 us |
 
 We found why one failed Newton solve ends the run. ngspice's OSDI devices (every MOS and the rsil and rppd resistors here) evaluate at the previous Newton iterate, and after a rejected time point ngspice retries from the last iterate, not from the accepted solution (we read this in the ngspice OSDI load routine). Once a solve diverges, every retry starts from the diverged state, down to a step of 2e-20 s. With self-heating on, the npn's thermal node then reports NaN. Looser settings take longer steps into the switching bursts, so the first solve fails more often.
 
 We also tried these, none of which reached the conversion: `itl4` 50 and 200 (stops earlier), `vntol=1e-5 abstol=1e-11`, `maxord=2`, the sensor with `selft=0`, and a scratch npn card without quasi-saturation (rci and qco at zero). Tight settings too stopped in 4 of 6 runs at tt within 17 us while the logic still clocked the whole wait, where nothing balances the integrator. With the idle fix, the tight runs of 40 to 80 us that we made at the three corners ran through. The full-length runs that still stopped are in the next section.
+
+`make settings-check` was run once, on the five-burst design before the select drivers were made to break after they make. Since the chosen settings are the tight ones, it runs each transient once and compares it with itself, and records the figures. At ff_hot it passed in both modes (66 and 98 decisions, integrator state -129.5 mV and -40.7 mV at the last strobe, DC dV13 39.295 mV and dV310 43.275 mV). At tt the D310 run passed (state 11.5 mV) and the D13 run stopped at 75.3 us, and at ss_cold the D310 run stopped at 64.8 us, so the check failed there.
 
 The tight settings cost the iterations that the plan's goal of 1000 a cycle does not allow, so that goal stands open in the pending list with its measured figure.
 
@@ -77,7 +79,8 @@ Runs of 40 to 80 us ran through at every corner, but the full-length runs still 
 | five bursts, `selft=0` | convert at tt, ss_cold | stopped at 107.8 us and 64.8 us |
 | five bursts, `selft=0` | settings check, D13 at tt and D310 at ss_cold | stopped at 75.3 us and 64.8 us |
 | five bursts, make-before-break selects | convert_d13 at tt, convert and convert_d13 at ss_cold | stopped at 122.8 us, 43.8 us and 43.8 us |
-@@FULLROWS@@
+| five bursts, make-before-break selects | convert at tt and ff_hot, convert_d13 at ff_hot | ran: counts 82, 111 and 50 against ideals 81.656, 110.785 and 50.297 |
+| five bursts, make-before-break selects | offset at tt and ss_cold, 3.63 V | stopped at 35.8 us and 31.2 us |
 
 Each stop is one failed Newton solve that ngspice cannot recover from (simulator settings, above). We have not found which device evaluation diverges first. The make-before-break selects were one guess, since a unit cell whose steering pair is off for a moment pushes its current into a floating node. They did not remove the stops. The rows whose runs stop stand in the pending list with this reason.
 
@@ -96,4 +99,4 @@ The plan keeps the kit's models unchanged, the sensor's self-heating included. W
 
 Three scratch runs at ss_cold with the sensor's self-heating on also stopped, at 71.3 us with a 18 ns step limit, at 31.8 us with 10 fF on every unit cell's cascode node, and at 55.8 us with the select drivers five times weaker. With `selft=0` on the sensor a scratch run at ss_cold ran 80 us. The kit's thermal node is a temperature, and at -40 C an iterate need only swing it by 233 K to reach 0 K, which is where we expect the NaN to come from. We did not confirm that.
 
-So the whole-macro transient decks (convert, convert_d13, settings, offset, powerdown and wake) set `selft=0` on the sensor, and the DC deck that gives their ideal counts does the same, so that the count and its ideal come from one model. The trim bench keeps the self-heating, so the reading and the series-resistance rows see it. @@SELFT@@ The nine dump replicas set `selft=0` in every bench. They carry no current in the 10 uA state, where the kit's thermal network stalls, and their voltage is never sampled.
+So the whole-macro transient decks (convert, convert_d13, settings, offset, powerdown and wake) set `selft=0` on the sensor, and the DC deck that gives their ideal counts does the same, so that the count and its ideal come from one model. The trim bench keeps the self-heating, so the reading and the series-resistance rows see it.  The comparison the plan asks for before such a model choice could be made at ff_hot only, where runs with self-heating ran through: with it the four-burst design counted 111 against an ideal of 110.58 and convert_d13 50 against 50.268. Without it the landed design counted 111 against 110.785 and 50 against 50.297. The counts agree, and the ideals differ by 0.2 and 0.03 counts. The nine dump replicas set `selft=0` in every bench. They carry no current in the 10 uA state, where the kit's thermal network stalls, and their voltage is never sampled.
