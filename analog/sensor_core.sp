@@ -31,10 +31,6 @@ XR6 dump dump vssa vssa npn13G2 Nx=1 selft=0
 XR7 dump dump vssa vssa npn13G2 Nx=1 selft=0
 XR8 dump dump vssa vssa npn13G2 Nx=1 selft=0
 XR9 dump dump vssa vssa npn13G2 Nx=1 selft=0
-
-* ROUTE LOADS
-XCw1 force vssa cparasitic c=100f   ; about 500 um of force route
-XCw2 sense vssa cparasitic c=100f   ; about 500 um of sense route
 .ends sensor_core
 
 .subckt sensor_unit vdda vgu vcas to_force to_dump gate_force gate_dump

@@ -18,9 +18,14 @@ Xsensor vdda vssa sensor_force sensor_npn emit selb selb_n selc selc_n vgu vcas 
 
 * SENSOR ROUTE
 * Force and sense meet only at the npn, so the force route's drop stays out of the sampled voltage.
-* Each route is about 28 Ohm, drawn here as the kit's rsil for want of a metal resistor model.
-XRroute_force sensor_force sensor_npn vssa rsil w=0.5u l=2u
-XRroute_sense sensor_npn sensor vssa rsil w=0.5u l=2u
+* Each route is about 500 um of metal, 28 Ohm and 100 fF, with half of its capacitance at each end.
+* A metal route is a plain resistor with the temperature coefficient of aluminium.
+Rroute_force sensor_force sensor_npn 28 tc1=3.9e-3
+Rroute_sense sensor_npn sensor 28 tc1=3.9e-3
+XCw_force1 sensor_force vssa cparasitic c=50f
+XCw_force2 sensor_npn vssa cparasitic c=50f
+XCw_sense1 sensor_npn vssa cparasitic c=50f
+XCw_sense2 sensor vssa cparasitic c=50f
 
 * CONVERTER
 Xintegrator vdda vssa vref sensor vcm iota en_h en_hb az az_n ci ci_n rv rv_n rg op on integrator
