@@ -1,8 +1,9 @@
 CONFIG := signoff/angle_therm.toml
+PYTHON_EXE ?= python3
 COSIM  := build/rtl/therm_cosim_512.vvp build/rtl/therm_cosim_128.vvp build/rtl/therm_cosim_64.vvp
 RTL    := rtl/therm_ctrl.sv rtl/curvature.svh
 
-.PHONY: all rtl test convert convert-d13 settings-check signoff curvature clean
+.PHONY: all rtl test convert convert-d13 settings-check crossings signoff curvature layout clean
 
 all: rtl
 
@@ -25,11 +26,29 @@ convert-d13: rtl
 settings-check: rtl
 	signoff sim benches/settings.toml settings
 
+# Each block's shortest bench, the loop deck and the trim bench once at the crossings of the corners,
+# slow and hot and fast and cold at both VDDA and VDDD extremes. Not part of CI; its figures are
+# recorded in the design notes (crossings).
+CROSSINGS := ss_hot_a297_d108,ss_hot_a297_d132,ss_hot_a363_d108,ss_hot_a363_d132,ff_cold_a297_d108,ff_cold_a297_d132,ff_cold_a363_d108,ff_cold_a363_d132
+CROSSING_BENCHES := bias_wake comparator_decision comparator_kick integrator_step level_shift ota_gain phases_timing switch_drive loop trim
+
+crossings:
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2
+
 test: rtl
 	tclsh tests/run.tcl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# The drawn sensor core, and its picture in the design notes.
+layout: build/layout/sensor_core.gds
+
+build/layout/sensor_core.gds: layout/sensor_core.py
+	$(PYTHON_EXE) layout/sensor_core.py $@
+
+doc/sensor_core_layout.png: build/layout/sensor_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 # Regenerates rtl/curvature.svh from typical-corner DC runs.
 curvature:

@@ -9,4 +9,7 @@ XMN1 mid in vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.2p as=0.2p pd=1.8u ps=1.8u 
 * THIN-OXIDE OUTPUT INVERTER
 XMP2 out mid vddd vddd sg13_lv_pmos w=1u l=0.13u ad=0.4p as=0.4p pd=2.8u ps=2.8u    $ one logic input plus route
 XMN2 out mid vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.2p as=0.2p pd=1.8u ps=1.8u    $ one logic input plus route
+
+* WIRE LOADS
+XCw_mid mid vss cparasitic c=2f
 .ends

@@ -17,4 +17,9 @@ XMPO out hold_n vdda vdda sg13_hv_pmos w=2u l=0.45u ad=0.8p as=0.8p pd=4.8u ps=4
 XMNO out hold_n vss vss sg13_hv_nmos w=1u l=0.45u ad=0.4p as=0.4p pd=2.8u ps=2.8u    $ 20 fF route plus a gate
 XMPB out_n hold vdda vdda sg13_hv_pmos w=2u l=0.45u ad=0.8p as=0.8p pd=4.8u ps=4.8u    $ 20 fF route plus a gate
 XMNB out_n hold vss vss sg13_hv_nmos w=1u l=0.45u ad=0.4p as=0.4p pd=2.8u ps=2.8u    $ 20 fF route plus a gate
+
+* WIRE LOADS
+XCw_in_n in_n vss cparasitic c=2f
+XCw_hold hold vss cparasitic c=3f
+XCw_hold_n hold_n vss cparasitic c=3f
 .ends

@@ -34,6 +34,18 @@ XD2 p2 p2d p2d_n vdda vssa phases_lag
 * phi2, never while a summing-node switch opens.
 XNS clk p2_n stb_n vdda vssa phases_nor
 XIS stb_n stb vdda vssa phases_driver
+
+* WIRE LOADS
+* Each regenerative edge and each node between stages carries its local wire, so no Newton
+* iterate can swing a node of almost no capacitance far from its neighbours.
+XCw_clk_n clk_n vssa cparasitic c=3f
+XCw_clk_lead_n clk_lead_n vssa cparasitic c=5f    $ gap output
+XCw_clk_lead clk_lead vssa cparasitic c=3f
+XCw_phase1 phase1 vssa cparasitic c=3f
+XCw_phase2 phase2 vssa cparasitic c=3f
+XCw_phase1_late phase1_late vssa cparasitic c=5f    $ gap output
+XCw_phase2_late phase2_late vssa cparasitic c=5f    $ gap output
+XCw_stb_n stb_n vssa cparasitic c=3f
 .ends phases
 
 * The ramp node charges through one long PMOS, so the gap is a current into a small capacitor and
@@ -47,6 +59,9 @@ XC1 ramp vssa cap_cmim w=3u l=3u    $ about 14 fF, sets the gap
 XMP2 out ramp vdda vdda sg13_hv_pmos w=1.2u l=0.45u ad=0.48p as=0.48p pd=3.2u ps=3.2u    $ NOR input and its Miller charge
 XMN2 out ramp vssa vssa sg13_hv_nmos w=0.6u l=0.45u ad=0.24p as=0.24p pd=2u ps=2u    $ NOR input and its Miller charge
 XMF ramp out vdda vdda sg13_hv_pmos w=0.3u l=0.45u ad=0.12p as=0.12p pd=1.4u ps=1.4u    $ regenerative pull-up, weaker than XMN1
+
+* WIRE LOADS
+XCw_out out vssa cparasitic c=2f    $ inside the cell, the route is outside
 .ends phases_gap
 
 .subckt phases_inverter in out vdda vssa
@@ -66,6 +81,9 @@ XMP2 out b high vdda sg13_hv_pmos w=1.2u l=0.45u ad=0.48p as=0.48p pd=3.2u ps=3.
 XMN1 out a vssa vssa sg13_hv_nmos w=0.3u l=0.45u ad=0.12p as=0.12p pd=1.4u ps=1.4u    $ single path
 XMN2 out b vssa vssa sg13_hv_nmos w=0.3u l=0.45u ad=0.12p as=0.12p pd=1.4u ps=1.4u    $ single path
 XMH high a vssa vssa sg13_hv_nmos w=0.3u l=0.45u ad=0.12p as=0.12p pd=1.4u ps=1.4u    $ stack hold
+
+* WIRE LOADS
+XCw_high high vssa cparasitic c=2f
 .ends phases_nor
 
 .subckt phases_output in out out_n vdda vssa
@@ -85,4 +103,8 @@ XMP3 out_n b vdda vdda sg13_hv_pmos w=1.2u l=0.45u ad=0.48p as=0.48p pd=3.2u ps=
 XMN3 out_n b vssa vssa sg13_hv_nmos w=0.6u l=0.45u ad=0.24p as=0.24p pd=2u ps=2u    $ switch_drive inputs and route
 XMP4 out out_n vdda vdda sg13_hv_pmos w=2u l=0.45u ad=0.8p as=0.8p pd=4.8u ps=4.8u    $ switch_drive inputs and route
 XMN4 out out_n vssa vssa sg13_hv_nmos w=1u l=0.45u ad=0.4p as=0.4p pd=2.8u ps=2.8u    $ switch_drive inputs and route
+
+* WIRE LOADS
+XCw_a a vssa cparasitic c=2f
+XCw_b b vssa cparasitic c=2f
 .ends phases_lag

@@ -93,4 +93,20 @@ XMPSCO selc hold_c_n vdda vdda sg13_hv_pmos w=1.5u l=0.45u ad=0.6p as=0.6p pd=3.
 XMNSCO selc hold_c_n vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.8p as=0.8p pd=4.8u ps=4.8u    $ fast fall, low threshold
 XMPSCN selc_n hold_c vdda vdda sg13_hv_pmos w=1.5u l=0.45u ad=0.6p as=0.6p pd=3.8u ps=3.8u    $ slow rise, 100 fF
 XMNSCN selc_n hold_c vssa vssa sg13_hv_nmos w=2u l=0.45u ad=0.8p as=0.8p pd=4.8u ps=4.8u    $ fast fall, low threshold
+
+* WIRE LOADS
+XCw_hold_b hold_b vssa cparasitic c=3f
+XCw_hold_b_n hold_b_n vssa cparasitic c=3f
+XCw_hold_c hold_c vssa cparasitic c=3f
+XCw_hold_c_n hold_c_n vssa cparasitic c=3f
+XCw_ci_low ci_low vssa cparasitic c=2f
+XCw_ci_high ci_high vssa cparasitic c=2f
+XCw_rv_low1 rv_low1 vssa cparasitic c=2f
+XCw_rv_low2 rv_low2 vssa cparasitic c=2f
+XCw_rg_high rg_high vssa cparasitic c=2f
+XCw_rg_low1 rg_low1 vssa cparasitic c=2f
+XCw_rg_low2 rg_low2 vssa cparasitic c=2f
+XCw_set_low set_low vssa cparasitic c=2f
+XCw_set_mode set_mode vssa cparasitic c=2f
+XCw_selb_high selb_high vssa cparasitic c=2f
 .ends

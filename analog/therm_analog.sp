@@ -38,4 +38,31 @@ XCw_sel1 selb vssa cparasitic c=20f      ; across the unit array
 XCw_sel2 selb_n vssa cparasitic c=20f
 XCw_sel3 selc vssa cparasitic c=20f
 XCw_sel4 selc_n vssa cparasitic c=20f
+
+* Control lines between blocks, about 50 um each
+XCw_en1 en_h vssa cparasitic c=10f
+XCw_en2 en_hb vssa cparasitic c=10f
+XCw_run1 run_h vssa cparasitic c=10f
+XCw_run2 run_hb vssa cparasitic c=10f
+XCw_mode mode_h vssa cparasitic c=10f
+XCw_clear clear_h vssa cparasitic c=10f
+XCw_aclk aclk_h vssa cparasitic c=10f
+XCw_p1 p1 vssa cparasitic c=10f
+XCw_p1n p1_n vssa cparasitic c=10f
+XCw_p2 p2 vssa cparasitic c=10f
+XCw_p2n p2_n vssa cparasitic c=10f
+XCw_p1d p1d vssa cparasitic c=10f
+XCw_p1dn p1d_n vssa cparasitic c=10f
+XCw_p2d p2d vssa cparasitic c=10f
+XCw_p2dn p2d_n vssa cparasitic c=10f
+XCw_stb stb vssa cparasitic c=10f
+XCw_bit1 bit_h vssa cparasitic c=10f
+XCw_bit2 bit_hn vssa cparasitic c=10f
+XCw_az1 az vssa cparasitic c=10f
+XCw_az2 az_n vssa cparasitic c=10f
+XCw_ci1 ci vssa cparasitic c=10f
+XCw_ci2 ci_n vssa cparasitic c=10f
+XCw_rv1 rv vssa cparasitic c=10f
+XCw_rv2 rv_n vssa cparasitic c=10f
+XCw_rg rg vssa cparasitic c=10f
 .ends therm_analog

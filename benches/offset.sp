@@ -33,7 +33,9 @@ Xmacro vdda 0 vddd 0 vref en_a run mode clear aclk bit 0 therm_analog sensor_sel
 .control
 set num_threads=1
 save v(xmacro.op) v(xmacro.on)
-tran 2n 40.3u 0 20n uic
+* The sine clock sets no breakpoints. A 5 ns step limit keeps every step shorter than the clock's
+* edge through its buffer, level shifter and the phases NOR, which once switched in one 20 ns step.
+tran 2n 40.3u 0 5n uic
 * The integrator state is read 20 ns before each strobe, at the end of phi2.
 let vod = v(xmacro.op) - v(xmacro.on)
 meas tran vod_first find vod at=10.23u

@@ -42,7 +42,9 @@ Xmacro vdda 0 vddd 0 vref en_a run mode clear aclk bit 0 therm_analog sensor_sel
 .control
 set num_threads=1
 save i(VVDDA)
-tran 2n 92u 0 20n uic
+* The sine clock sets no breakpoints. A 5 ns step limit keeps every step shorter than the clock's
+* edge through its buffer, level shifter and the phases NOR, which once switched in one 20 ns step.
+tran 2n 92u 0 5n uic
 linearize i(VVDDA)
 wrdata powerdown.dat i(VVDDA)
 .endc

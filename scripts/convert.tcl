@@ -21,4 +21,5 @@ puts "count_error = [format %.3f [measure::count_error [dict get $run count] $id
 puts "ivdda_ua = [format %.3f [expr {-[dict get $run ivdda] * 1e6}]]"
 puts "iterations_per_cycle = [format %.1f [measure::per_cycle [dict get $usage iterations] $clocked_cycles]]"
 puts "points_per_cycle = [format %.1f [measure::per_cycle [dict get $usage accepted] $clocked_cycles]]"
+puts "rejected_points = [format %.0f [dict get $usage rejected]]"
 puts "cpu_minutes = [format %.2f [expr {[dict get $usage seconds] / 60.0}]]"

@@ -61,7 +61,7 @@ foreach {mode logic lead} {d310 512 0 d13 64 32} {
         set deck [file join $run_dir ${mode}_$name.sp]
         bench::write $deck [macro::tran_deck -title "settings: $mode, $name" \
             -header $header -netlist $netlist -root $root -vdd $vdd -vdd_logic $vdd_logic \
-            -cosim [macro::cosim $root $logic] -stop $t_stop -options $options \
+            -cosim [macro::cosim $root $logic $run_dir] -stop $t_stop -options $options \
             -save "v(xmacro.op) v(xmacro.on)" -measures $measures]
         set log [bench::ngspice $deck [file join $run_dir ${mode}_$name.log]]
         dict set runs $name [list [measure::decisions $log] [measure::figure [measure::read_figures $log] state] \

@@ -114,6 +114,49 @@ test log_no_operating_point {a log whose operating point failed fails} -body {
     trim_math::log_value "Error: The operating point could not be simulated successfully.\nleak_force = 1e-10\n" leak_force
 } -returnCodes error -match glob -result *failed*
 
+# LEAKAGE PROBES
+set schematic ".subckt sensor_core vdda vssa force sense emit selb selb_n selc selc_n vgu vcas selft=1
+XQ1 sense sense emit vssa npn13G2 Nx=1 selft={selft}
+XA1 vdda vgu vcas force dump vssa vdda sensor_unit
+XB1 vdda vgu vcas force dump selb_n selb sensor_unit
+.ends sensor_core
+
+.subckt sensor_unit vdda vgu vcas to_force to_dump gate_force gate_dump
+XMU mid vgu vdda vdda sg13_hv_pmos w=3u l=44u
++ ng=1
+XSF to_force gate_force cell cell sg13_hv_pmos w=1u l=0.45u   ; small drain
+XSD to_dump gate_dump cell cell sg13_hv_pmos w=1u l=0.45u
+.ends sensor_unit"
+
+set extracted ".subckt sensor_core vdda vssa force sense emit selb selb_n selc selc_n vgu vcas
+X0 force selc_n well_1 well_1 sg13_hv_pmos w=1u l=0.45u
+X1 dump selc well_1 well_1 sg13_hv_pmos w=1u l=0.45u
+X2 vdda vdda vdda vdda sg13_hv_pmos w=1u l=0.45u
+X3 force vssa xa1_cell xa1_cell sg13_hv_pmos w=1u l=0.45u
+XQ1 sense sense emit vssa npn13g2 nx=1
+Cw0 dump force 8e-15
+.ends sensor_core"
+
+test probes_schematic {the off switches of the hierarchical core, by name} -body {
+    join [trim_math::leak_probes $schematic] " + "
+} -result {abs(@n.xcore.xa1.xsd.nsg13_hv_pmos[ide]) + abs(@n.xcore.xb1.xsf.nsg13_hv_pmos[ide]) + abs(@r.xcore.xq1.rsub[i])}
+
+test probes_extracted {only the off switch of a flat extracted core, by its nets} -body {
+    join [trim_math::leak_probes $extracted] " + "
+} -result {abs(@n.xcore.x0.nsg13_hv_pmos[ide]) + abs(@r.xcore.xq1.rsub[i])}
+
+test probes_no_core {a netlist without the core fails} -body {
+    trim_math::leak_probes ".subckt bias vdda vssa\n.ends"
+} -returnCodes error -match glob -result *sensor_core*
+
+test probes_no_sensor {a core without its sensor npn fails} -body {
+    trim_math::leak_probes [string map {XQ1 XQ9} $extracted]
+} -returnCodes error -match glob -result *xq1*
+
+test probes_swapped {a switch with its source on force fails} -body {
+    trim_math::leak_probes [string map {"X0 force selc_n well_1" "X0 well_1 selc_n force"} $extracted]
+} -returnCodes error -match glob -result *source*
+
 test curvature_file {the header constants are parsed} -body {
     set path [makeFile "localparam int CURV_K2    = 10511;   // x\nlocalparam int CURV_SHIFT = 32;\nlocalparam int CURV_T0    = 19082;" curv.svh $scratch]
     trim_math::read_curvature $path

@@ -14,13 +14,40 @@ proc macro::tight_settings {} {
     return {method=gear reltol=1e-4 gmin=1e-12 trtol=1}
 }
 
-# The logic compiled for N cycles of D13; make rtl builds 512 and 128.
-proc macro::cosim {root cycles} {
+# The logic compiled for N cycles of D13; make rtl builds 512, 128 and 64. ngspice lowers the case
+# of the path in sim_args, so the file is copied into the run folder under a lower-case name and the
+# deck names it relative to that folder, where bench::ngspice runs.
+proc macro::cosim {root cycles run_dir} {
     set path [file join $root build rtl therm_cosim_$cycles.vvp]
     if {![file exists $path]} {
         error "no compiled logic at $path; run make rtl"
     }
-    return $path
+    set name therm_cosim_$cycles.vvp
+    file copy -force $path [file join $run_dir $name]
+    macro::check_cosim $run_dir $name
+    return ./$name
+}
+
+# A logic that d_cosim did not load leaves the transient running without it for an hour, so a
+# short run of the bridge alone must see the logic's ports first. Icarus can hang on a damaged
+# file, so that run is stopped after a minute; it takes about a second.
+proc macro::check_cosim {run_dir name} {
+    set deck [file join $run_dir cosim_check.sp]
+    bench::write $deck [string map [list @COSIM@ ./$name] {* the logic loads into d_cosim
+VEN en 0 1.2
+VCLK clk 0 pulse(0 1.2 0.1u 1n 1n 0.5u 1u)
+VBIT bit 0 0
+Ain [en clk bit] [en_d clk_d bit_d] to_digital
+.model to_digital adc_bridge in_low=0.6 in_high=0.6
+Actrl [en_d clk_d bit_d] [en_a_d run_d mode_d clear_d aclk_d] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["@COSIM@"]
+Aout [en_a_d run_d mode_d clear_d aclk_d] [en_a run mode clear aclk] to_analog
+.model to_analog dac_bridge out_low=0 out_high=1.2
+.control
+tran 10n 2u
+.endc
+.end}]
+    bench::ngspice $deck [file join $run_dir cosim_check.log] 60
 }
 
 # DC delta-VBEs of the same bias and sensor at the same corner: the 1, 3 and 10 uA states. The
@@ -122,7 +149,9 @@ Xmacro vdda 0 vddd 0 vref en_a run mode clear aclk bit 0 therm_analog sensor_sel
 .control
 set num_threads=1
 save i(VVDDA) v(bit) @SAVE@
-tran 2n @TSTOP@ 0 20n uic
+* The sine clock sets no breakpoints. A 5 ns step limit keeps every step shorter than the clock's
+* edge through its buffer, level shifter and the phases NOR, which once switched in one 20 ns step.
+tran 2n @TSTOP@ 0 5n uic
 @MEASURES@
 rusage everything
 .endc
@@ -154,7 +183,7 @@ proc macro::convert {args} {
     set measures "meas tran ivdda_avg avg i(VVDDA) from=$t_run to=$t_stop\n$option(-measures)"
     bench::write [file join $run_dir tran.sp] [macro::tran_deck -title $option(-title) \
         -header $header -netlist $netlist -root $root -vdd $vdd -vdd_logic $vdd_logic \
-        -cosim [macro::cosim $root $option(-logic_cycles)] -stop $t_stop \
+        -cosim [macro::cosim $root $option(-logic_cycles) $run_dir] -stop $t_stop \
         -options $option(-options) -save $option(-save) -measures $measures]
     set log [bench::ngspice [file join $run_dir tran.sp] [file join $run_dir tran.log]]
 

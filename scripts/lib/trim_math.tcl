@@ -127,6 +127,103 @@ proc trim_math::value_at {rows sweep {column 1}} {
     error "sweep point $sweep not found"
 }
 
+# LEAKAGE PROBES
+
+# Subcircuits of a SPICE text as a dict: name -> {ports lines}, lower case,
+# with continuation lines joined and comments dropped.
+proc trim_math::subcircuits {text} {
+    set lines {}
+    foreach line [split [string tolower $text] "\n"] {
+        regsub {;.*} $line {} line
+        if {[regexp {^\s*\+(.*)} $line -> rest] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $rest"
+        } elseif {![regexp {^\s*(\*|$)} $line]} {
+            lappend lines [string trim $line]
+        }
+    }
+    set result {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] eq ".subckt"} {
+            set name [lindex $fields 1]
+            set ports [lsearch -all -inline -not [lrange $fields 2 end] *=*]
+            set body {}
+        } elseif {[lindex $fields 0] eq ".ends"} {
+            dict set result $name [list $ports $body]
+        } elseif {[info exists body]} {
+            lappend body $fields
+        }
+    }
+    return $result
+}
+
+# Flattened devices of one subcircuit as {path model nodes} triples, with the
+# instance path joined by dots and inner nets named by that path.
+proc trim_math::flat_devices {cells name {path {}} {map {}}} {
+    lassign [dict get $cells $name] ports body
+    set devices {}
+    foreach fields $body {
+        if {![string match x* [lindex $fields 0]]} {
+            continue
+        }
+        set positional [lsearch -all -inline -not $fields *=*]
+        set model [lindex $positional end]
+        set nodes {}
+        foreach node [lrange $positional 1 end-1] {
+            if {[dict exists $map $node]} {
+                lappend nodes [dict get $map $node]
+            } elseif {$path eq "" || $node eq "0"} {
+                lappend nodes $node
+            } else {
+                lappend nodes $path.$node
+            }
+        }
+        set instance [join [concat $path [list [lindex $positional 0]]] .]
+        if {[dict exists $cells $model]} {
+            set inner [dict get $cells $model]
+            set devices [concat $devices [flat_devices $cells $model $instance \
+                [dict create {*}[join [lmap port [lindex $inner 0] node $nodes {list $port $node}]]]]]
+        } else {
+            lappend devices [list $instance $model $nodes]
+        }
+    }
+    return $devices
+}
+
+# Probes of the leakage into force in the 1 uA state: every switch with its
+# gate high there (selb_n, selc_n or vdda) and its drain on force or dump, and
+# the sensor npn's substrate resistor. The switches are found in the netlist
+# because an extraction numbers its devices afresh.
+proc trim_math::leak_probes {text} {
+    set cells [subcircuits $text]
+    if {![dict exists $cells sensor_core]} {
+        error "no sensor_core in the netlist"
+    }
+    set probes {}
+    set sensor 0
+    foreach device [flat_devices $cells sensor_core] {
+        lassign $device instance model nodes
+        lassign $nodes drain gate source
+        if {$instance eq "xq1" && [string match npn13g2* $model]} {
+            set sensor 1
+        }
+        if {$model ne "sg13_hv_pmos" || $gate ni {selb_n selc_n vdda}} {
+            continue
+        }
+        if {$source in {force dump}} {
+            error "switch $instance has its source on $source"
+        }
+        if {$drain in {force dump}} {
+            lappend probes "abs(@n.xcore.$instance.nsg13_hv_pmos\[ide\])"
+        }
+    }
+    if {![llength $probes] || !$sensor} {
+        error "no off switches or no sensor xq1 in sensor_core"
+    }
+    lappend probes "abs(@r.xcore.xq1.rsub\[i\])"
+    return $probes
+}
+
 # DECK
 
 # States of the unit array as (selb selc): 1, 3 and 10 uA.
@@ -150,12 +247,9 @@ proc trim_math::state_lines {supply selb selc} {
 # leakage into force at 125 C in the 1 uA state. Every sweep goes to its own
 # file, NAME_STATE.dat.
 proc trim_math::deck {header netlist runs leak_supply} {
-    set off_switches {xb1.xsf xb2.xsf xc1.xsf xc2.xsf xc3.xsf xc4.xsf xc5.xsf xc6.xsf xc7.xsf xa1.xsd}
-    set probes {}
-    foreach switch $off_switches {
-        lappend probes "abs(@n.xcore.$switch.nsg13_hv_pmos\[ide\])"
-    }
-    lappend probes "abs(@r.xcore.xq1.rsub\[i\])"
+    set handle [open $netlist r]
+    set probes [leak_probes [read $handle]]
+    close $handle
 
     set text "trim deck
 .include $header

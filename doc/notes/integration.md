@@ -58,9 +58,9 @@ The whole-macro transient decks use gear integration with reltol 1e-4, gmin 1e-1
 | trap, reltol 1e-4 (before the idle fix) | stopped at 33.8 us | | |
 | gear, reltol 1e-4, trtol 1 | ran to 70 us | ran to 70 us | ran to 70 us |
 
-We found why one failed Newton solve ends the run. ngspice's OSDI devices (every MOS and the rsil and rppd resistors here) evaluate at the previous Newton iterate, and after a rejected time point ngspice retries from the last iterate, not from the accepted solution (we read this in the ngspice OSDI load routine). Once a solve diverges, every retry starts from the diverged state, down to a step of 2e-20 s. With self-heating on, the npn's thermal node then reports NaN. Looser settings take longer steps into the switching bursts, so the first solve fails more often.
+After a rejected time point this ngspice retries Newton from the failed iterate, not from the accepted solution. It does so for the built-in npn13G2 (VBIC) as well as for the OSDI devices (every MOS and the rsil and rppd resistors), so an earlier version of this note that spared the built-in devices was wrong. Most failed solves recover. In the third round of the design review a diagnostic build of the simulator, used for diagnosis only, counted 20 recovered failed solves and one fatal one in a convert run at ss_cold, every one starting on the gap cells' outputs in `phases`. The fatal one is an iterate that has run away (136 V on `phase2_late`, then the npn collectors at +-1000 V), and every retry starts from it, down to a step of 2e-20 s. "Trouble with" in the log names the last device that limited, not where the failure began. Looser settings take longer steps into the switching bursts, so solves fail more often.
 
-We also tried these, none of which reached the conversion: `itl4` 50 and 200 (stops earlier), `vntol=1e-5 abstol=1e-11`, `maxord=2`, the sensor with `selft=0`, and a scratch npn card without quasi-saturation (rci and qco at zero). Tight settings too stopped in 4 of 6 runs at tt within 17 us while the logic still clocked the whole wait, where nothing balances the integrator. With the idle fix, the tight runs of 40 to 80 us that we made at the three corners ran through. The full-length runs that still stopped are in the next section.
+We also tried these, none of which reached the conversion: `itl4` 200 (stops earlier), `vntol=1e-5 abstol=1e-11`, the sensor with `selft=0`, and a scratch npn card without quasi-saturation (rci and qco at zero). `maxord=2` is already the default, and an `itl4` below 100 is raised to 100, so the trials of `maxord=2` and `itl4` 50 listed here before ran the default settings. Tight settings too stopped in 4 of 6 runs at tt within 17 us while the logic still clocked the whole wait, where nothing balances the integrator. With the idle fix, the tight runs of 40 to 80 us that we made at the three corners ran through. The full-length runs that still stopped are in the next section.
 
 `make settings-check` was run once, on the five-burst design before the select drivers were made to break after they make. Since the chosen settings are the tight ones, it runs each transient once and compares it with itself, and records the figures. At ff_hot it passed in both modes (66 and 98 decisions, integrator state -129.5 mV and -40.7 mV at the last strobe, DC dV13 39.295 mV and dV310 43.275 mV). At tt the D310 run passed (state 11.5 mV) and the D13 run stopped at 75.3 us, and at ss_cold the D310 run stopped at 64.8 us, so the check failed there.
 

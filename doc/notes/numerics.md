@@ -49,7 +49,7 @@ The loop testbench was run again with the replica in place. Its `sense` pin is o
 
 ## Timestep failures
 
-Two kinds of failure were found in the whole-macro transients. Both end the same way. After a failed Newton solve ngspice retries from the last iterate rather than from the accepted point, and every retry down to the minimum step (2e-19 s here) fails as well, so one failed solve ends the run.
+Two kinds of failure were found in the whole-macro transients. After a failed Newton solve this ngspice, built with the predictor, retries from the failed iterate rather than from the accepted point, for the built-in npn13G2 as well as for the OSDI devices. Most retries recover. A run ends only when an iterate has run away (hundreds of volts on a node) and every retry down to the minimum step (2e-19 s here) starts from it.
 
 - At a clock breakpoint. The offset deck with abstol 1e-10 stopped exactly at 2.25 us, the start of a pulse edge, before any node of the macro had moved (aclk at 8e-10 V). It still stopped there with itl4 = 100, with maxord = 1, and with the kit buffer replaced by 1 ohm, where ngspice then named `clk` itself. Earlier stops at 31.25 us and 39.25 us fall on the same breakpoints.
 - At a switching event, named on the sensor npn. These come within 70 ns of a clock edge, where the switches change state and `sense` is kicked through Cs_p, or during the supply ramp.
