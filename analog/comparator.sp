@@ -14,9 +14,13 @@ XMNC nbias enb vssa vssa sg13_hv_nmos w=0.5u l=0.45u ad=0.2p as=0.2p pd=1.8u ps=
 * drain on the inp side falls when inp rises, so the latch takes its inputs
 * crossed. The threshold under mismatch is mostly that of the input pair, so
 * the pair is large, and the long loads give the gain that hides the latch.
+* Cascodes keep the latch kick on pre_p and pre_n off the wide pair's drains,
+* which would otherwise couple it into the OTA outputs.
 XMNT tail nbias vssa vssa sg13_hv_nmos w=1u l=2u ad=0.4p as=0.4p pd=2.8u ps=2.8u    $ 1 uA tail
-XMN1 pre_n inp tail vssa sg13_hv_nmos w=20u l=4u ad=8p as=8p pd=40.8u ps=40.8u    $ weak inversion, area sets the offset
-XMN2 pre_p inn tail vssa sg13_hv_nmos w=20u l=4u ad=8p as=8p pd=40.8u ps=40.8u    $ weak inversion, area sets the offset
+XMN1 cas_n inp tail vssa sg13_hv_nmos w=20u l=4u ad=8p as=8p pd=40.8u ps=40.8u    $ weak inversion, area sets the offset
+XMN2 cas_p inn tail vssa sg13_hv_nmos w=20u l=4u ad=8p as=8p pd=40.8u ps=40.8u    $ weak inversion, area sets the offset
+XMC1 pre_n icmp cas_n vssa sg13_hv_nmos w=4u l=0.45u ad=1.6p as=1.6p pd=8.8u ps=8.8u    $ gate on the PMOS reference line
+XMC2 pre_p icmp cas_p vssa sg13_hv_nmos w=4u l=0.45u ad=1.6p as=1.6p pd=8.8u ps=8.8u    $ gate on the PMOS reference line
 XMP1 pre_n pre_n vdda vdda sg13_hv_pmos w=1u l=10u ad=0.4p as=0.4p pd=2.8u ps=2.8u    $ low gm load for gain
 XMP2 pre_p pre_p vdda vdda sg13_hv_pmos w=1u l=10u ad=0.4p as=0.4p pd=2.8u ps=2.8u    $ low gm load for gain
 
@@ -59,6 +63,8 @@ XMBP2 bit_n hold_p vdda vdda sg13_hv_pmos w=2u l=0.45u ad=0.8p as=0.8p pd=4.8u p
 XMBN2 bit_n hold_p vssa vssa sg13_hv_nmos w=1u l=0.45u ad=0.4p as=0.4p pd=2.8u ps=2.8u    $ switch_drive and level_down plus route
 
 * WIRE LOADS
+XCw_cas_n cas_n vssa cparasitic c=2f
+XCw_cas_p cas_p vssa cparasitic c=2f
 XCw_latch_tail latch_tail vssa cparasitic c=2f
 XCw_side_p side_p vssa cparasitic c=2f
 XCw_side_n side_n vssa cparasitic c=2f

@@ -2,8 +2,8 @@
 
 * Every edge of a cycle falls in one of five bursts: at the rising clk edge the strobe, one gap
 * later the opening of p2 and one gap after that the closing of p1, and at the falling clk edge the
-* opening of p1 and one gap later the closing of p2. The gap cells ramp a small capacitor and end in
-* a regenerative edge, so nothing between the bursts moves but a linear ramp.
+* opening of p1 and one gap later the closing of p2. The gap cells ramp a small capacitor and square
+* it with inverters, so nothing between the bursts moves but a linear ramp.
 
 XIC clk clk_n vdda vssa phases_inverter
 
@@ -49,18 +49,24 @@ XCw_stb_n stb_n vssa cparasitic c=3f
 .ends phases
 
 * The ramp node charges through one long PMOS, so the gap is a current into a small capacitor and
-* the ramp is close to linear. Once the first inverter flips, the feedback device pulls the ramp
-* to the rail, so the edge that leaves the cell is regenerative. The rise of the input resets the
-* ramp at once through the wide NMOS, which overpowers the feedback device.
+* the ramp is close to linear. Three inverters square it. A feedback device that pulled the ramp to
+* the rail made the edge regenerative, and the whole-macro transient's failed Newton solves began
+* there, so the cell has no positive feedback. The rise of the input resets the ramp at once
+* through the wide NMOS.
 .subckt phases_gap in out vdda vssa
 XMP1 ramp in vdda vdda sg13_hv_pmos w=0.3u l=6u ad=0.12p as=0.12p pd=1.4u ps=1.4u    $ sets the gap with the capacitor
 XMN1 ramp in vssa vssa sg13_hv_nmos w=1u l=0.45u ad=0.4p as=0.4p pd=2.8u ps=2.8u    $ fast reset of the ramp
-XC1 ramp vssa cap_cmim w=3u l=3u    $ about 14 fF, sets the gap
-XMP2 out ramp vdda vdda sg13_hv_pmos w=1.2u l=0.45u ad=0.48p as=0.48p pd=3.2u ps=3.2u    $ NOR input and its Miller charge
-XMN2 out ramp vssa vssa sg13_hv_nmos w=0.6u l=0.45u ad=0.24p as=0.24p pd=2u ps=2u    $ NOR input and its Miller charge
-XMF ramp out vdda vdda sg13_hv_pmos w=0.3u l=0.45u ad=0.12p as=0.12p pd=1.4u ps=1.4u    $ regenerative pull-up, weaker than XMN1
+XC1 ramp vssa cap_cmim w=3.3u l=3.3u    $ about 17 fF, sets the gap
+XMP2 sharp_n ramp vdda vdda sg13_hv_pmos w=0.6u l=0.45u ad=0.24p as=0.24p pd=2u ps=2u    $ light load on the ramp
+XMN2 sharp_n ramp vssa vssa sg13_hv_nmos w=0.3u l=0.45u ad=0.12p as=0.12p pd=1.4u ps=1.4u    $ light load on the ramp
+XMP3 sharp sharp_n vdda vdda sg13_hv_pmos w=0.6u l=0.45u ad=0.24p as=0.24p pd=2u ps=2u    $ squares the edge
+XMN3 sharp sharp_n vssa vssa sg13_hv_nmos w=0.3u l=0.45u ad=0.12p as=0.12p pd=1.4u ps=1.4u    $ squares the edge
+XMP4 out sharp vdda vdda sg13_hv_pmos w=1.2u l=0.45u ad=0.48p as=0.48p pd=3.2u ps=3.2u    $ NOR input and route
+XMN4 out sharp vssa vssa sg13_hv_nmos w=0.6u l=0.45u ad=0.24p as=0.24p pd=2u ps=2u    $ NOR input and route
 
 * WIRE LOADS
+XCw_sharp_n sharp_n vssa cparasitic c=2f
+XCw_sharp sharp vssa cparasitic c=2f
 XCw_out out vssa cparasitic c=2f    $ inside the cell, the route is outside
 .ends phases_gap
 

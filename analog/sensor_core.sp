@@ -1,9 +1,7 @@
-.subckt sensor_core vdda vssa force sense emit selb selb_n selc selc_n vgu vcas selft=1
+.subckt sensor_core vdda vssa force sense emit selb selb_n selc selc_n vgu vcas
 
 * SENSOR
-* The whole-macro transient benches pass selft=0, because the kit's self-heating network returned
-* NaN and stopped them at tt and ss_cold. The DC benches keep it.
-XQ1 sense sense emit vssa npn13G2 Nx=1 selft={selft}
+XQ1 sense sense emit vssa npn13G2 Nx=1
 
 * UNIT ARRAY
 XA1 vdda vgu vcas force dump vssa vdda sensor_unit
@@ -20,17 +18,15 @@ XC7 vdda vgu vcas force dump selc_n selc sensor_unit
 * DUMP REPLICA
 * Nine sensor copies sink the steered-off current, so dump sits at the force
 * voltage of the 1 uA state and within about 40 mV of it in the 3 uA state.
-* Self-heating is off in the replicas because the kit network stalls at zero
-* current, which is their normal state while all ten cells drive force.
-XR1 dump dump vssa vssa npn13G2 Nx=1 selft=0
-XR2 dump dump vssa vssa npn13G2 Nx=1 selft=0
-XR3 dump dump vssa vssa npn13G2 Nx=1 selft=0
-XR4 dump dump vssa vssa npn13G2 Nx=1 selft=0
-XR5 dump dump vssa vssa npn13G2 Nx=1 selft=0
-XR6 dump dump vssa vssa npn13G2 Nx=1 selft=0
-XR7 dump dump vssa vssa npn13G2 Nx=1 selft=0
-XR8 dump dump vssa vssa npn13G2 Nx=1 selft=0
-XR9 dump dump vssa vssa npn13G2 Nx=1 selft=0
+XR1 dump dump vssa vssa npn13G2 Nx=1
+XR2 dump dump vssa vssa npn13G2 Nx=1
+XR3 dump dump vssa vssa npn13G2 Nx=1
+XR4 dump dump vssa vssa npn13G2 Nx=1
+XR5 dump dump vssa vssa npn13G2 Nx=1
+XR6 dump dump vssa vssa npn13G2 Nx=1
+XR7 dump dump vssa vssa npn13G2 Nx=1
+XR8 dump dump vssa vssa npn13G2 Nx=1
+XR9 dump dump vssa vssa npn13G2 Nx=1
 .ends sensor_core
 
 .subckt sensor_unit vdda vgu vcas to_force to_dump gate_force gate_dump

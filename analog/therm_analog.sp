@@ -1,4 +1,4 @@
-.subckt therm_analog vdda vssa vddd vssd vref en_a run mode clear aclk bit emit sensor_selft=1
+.subckt therm_analog vdda vssa vddd vssd vref en_a run mode clear aclk bit emit
 
 * LEVEL SHIFTERS UP
 Xup_en    en_a  en_h    en_hb    vddd vdda vssa level_up
@@ -14,7 +14,7 @@ Xdrive vdda vssa p1 p1_n p2 p2_n p1d p1d_n p2d p2d_n run_h run_hb mode_h clear_h
 
 * BIAS AND SENSOR
 Xbias vdda vssa en_h en_hb iota icmp vcm vgu vcas bias
-Xsensor vdda vssa sensor_force sensor_npn emit selb selb_n selc selc_n vgu vcas sensor_core selft={sensor_selft}
+Xsensor vdda vssa sensor_force sensor_npn emit selb selb_n selc selc_n vgu vcas sensor_core
 
 * SENSOR ROUTE
 * Force and sense meet only at the npn, so the force route's drop stays out of the sampled voltage.

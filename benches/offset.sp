@@ -26,9 +26,7 @@ Xbuf_aclk  aclk          clk  vddd 0 sg13g2_buf_2
 VREF vref_source 0 pwl(0 0 1u 1.2)
 RREF vref_source vref 100
 
-* The sensor's self-heating is off because the kit's thermal network returned NaN and stopped the
-* whole-macro transients.
-Xmacro vdda 0 vddd 0 vref en_a run mode clear aclk bit 0 therm_analog sensor_selft=0
+Xmacro vdda 0 vddd 0 vref en_a run mode clear aclk bit 0 therm_analog
 
 .control
 set num_threads=1

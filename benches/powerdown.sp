@@ -35,9 +35,7 @@ Xbuf_mode  mode  mode_l  vddd 0 sg13g2_buf_2
 Xbuf_clear clear clear_l vddd 0 sg13g2_buf_2
 Xbuf_aclk  aclk  aclk_l  vddd 0 sg13g2_buf_2
 
-* The sensor's self-heating is off because the kit's thermal network gives NaN at
-* -40 C while the sensor carries no current.
-Xmacro vdda 0 vddd 0 vref en_a run mode clear aclk bit 0 therm_analog sensor_selft=0
+Xmacro vdda 0 vddd 0 vref en_a run mode clear aclk bit 0 therm_analog
 
 .control
 set num_threads=1

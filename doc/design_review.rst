@@ -194,3 +194,72 @@ inverter chain on the kit, and R15 to R19 from a reading of the revised plan.
      - READY low for 8 cycles with reads under 8 us apart has no margin at 1.01 MHz.
      - Reads under 6 us apart, with the clock tolerance and the reader's synchroniser stated.
      - Logic sequence test (``read_rule_6us``), README read rule
+
+Review of the first landing
+---------------------------
+
+The first landing was read again as a design review: every netlist, the whole-macro decks, the
+trim, wake, powerdown and offset benches, the design notes and the pending list. A clean clone's CI
+was run once, and the stopped runs were taken apart with a diagnostic build of the simulator, used
+for diagnosis only. V1 to V7 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - The whole-macro transients stopped at ss_cold (convert, convert_d13, offset at 3.63 V) and at
+       tt (convert_d13, offset at 3.63 V). Every failed Newton solve began on the gap cells'
+       regenerative outputs in the phases block, nodes of almost no capacitance, and a runaway
+       iterate ended the run because this ngspice retries from the failed iterate.
+     - Every regenerative node and every node between switching stages carries its wire load (2 to
+       5 fF inside the blocks, 10 fF on the lines between them). The gap cell lost its feedback
+       device and squares its ramp with three inverters, so the phases block has no positive
+       feedback loop left (design notes, integration).
+     - ``convert``, ``convert_d13`` and ``offset`` at every corner and supply in CI
+   * - V2
+     - serious
+     - The offset run at ss_cold with 3.63 V never finished. Its fatal solve was one 20 ns step
+       across the clock's input edge, through the buffer, the ``aclk`` shifter and the phases NOR.
+     - The clocked whole-macro decks (convert, convert_d13, settings, offset, powerdown) limit the
+       step to 5 ns.
+     - ``offset`` at ss_cold and 3.63 V in CI
+   * - V3
+     - moderate
+     - The force and sense routes were the kit's rsil, with rsil's temperature coefficient.
+     - Plain resistors of 28 Ohm with the temperature coefficient of aluminium, and their wire
+       capacitance split between their ends, in the analog top. rsil stays only as the 100 Ohm
+       test resistor of the trim bench.
+     - ``therm_analog`` netlist, ``trim`` and ``convert`` benches
+   * - V4
+     - moderate
+     - The trim bench's log showed a NaN from the sensor's thermal network, then gmin stepping.
+     - See the design notes (front end) for the sweep point and the comparison.
+     - ``trim`` bench log, design notes (front end)
+   * - V5
+     - minor
+     - The design notes had the simulator's retry behaviour wrong and listed ``maxord=2`` and
+       ``itl4`` 50 as trials.
+     - Notes corrected.
+     - Design notes (numerics, integration)
+   * - V6
+     - moderate
+     - The whole-macro transients and their ideal-count DC deck set ``selft=0`` on the sensor.
+     - With V1's fix the runs finish with the kit's self-heating on, so every bench now uses the
+       kit's npn13G2 unchanged, and the sensor core is simulated from its extraction.
+     - ``convert``, ``convert_d13``, ``offset``, ``powerdown`` and ``wake`` in CI
+   * - V7
+     - minor
+     - From a checkout whose path holds capitals, ngspice lowered the case of the d_cosim path, the
+       logic never loaded and convert failed only at the end.
+     - The command benches copy the compiled logic into their run folder under a lower-case name
+       and name it relative to that folder. A one-second run of the bridge alone must see the
+       logic's ports before the transient starts, and any d_cosim port mismatch in a log fails.
+     - ``tests/cosim_path.test`` (a run folder and a project root with capitals, a damaged and a
+       missing logic file)

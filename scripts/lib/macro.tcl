@@ -50,9 +50,7 @@ tran 10n 2u
     bench::ngspice $deck [file join $run_dir cosim_check.log] 60
 }
 
-# DC delta-VBEs of the same bias and sensor at the same corner: the 1, 3 and 10 uA states. The
-# sensor's self-heating is off here as in the transient, so the ideal count and the count come
-# from the same model.
+# DC delta-VBEs of the same bias and sensor at the same corner: the 1, 3 and 10 uA states.
 proc macro::dc_deck {header netlist vdd} {
     set map [list @HEADER@ $header @NETLIST@ $netlist @VDD@ $vdd]
     return [string map $map {* whole macro: DC delta-VBE of bias and sensor
@@ -66,7 +64,7 @@ VSELBN selb_n 0 @VDD@
 VSELC selc 0 0
 VSELCN selc_n 0 @VDD@
 Xbias vdda 0 en enb iota icmp vcm vgu vcas bias
-Xsensor vdda 0 sensor sensor 0 selb selb_n selc selc_n vgu vcas sensor_core selft=0
+Xsensor vdda 0 sensor sensor 0 selb selb_n selc selc_n vgu vcas sensor_core
 
 * BIAS LOADS
 XMota iota iota vdda vdda sg13_hv_pmos w=2u l=2u ad=0.8p as=0.8p pd=4.8u ps=4.8u
@@ -142,9 +140,7 @@ Xbuf_clear clear clear_l vddd 0 sg13g2_buf_2
 Xbuf_aclk  aclk  aclk_l  vddd 0 sg13g2_buf_2
 
 * MACRO
-* The sensor's self-heating network is off: the kit's thermal network returned NaN and stopped
-* the run at tt and ss_cold (design notes, integration).
-Xmacro vdda 0 vddd 0 vref en_a run mode clear aclk bit 0 therm_analog sensor_selft=0
+Xmacro vdda 0 vddd 0 vref en_a run mode clear aclk bit 0 therm_analog
 
 .control
 set num_threads=1

@@ -17,3 +17,7 @@ set sensor_us [expr {1e6 * [measure::settle_time $times $sensor $t_enable $band]
 puts "bias_settle_us = [format %.3f $supply_us]"
 puts "sensor_settle_us = [format %.3f $sensor_us]"
 puts "settle_us = [format %.3f [expr {max($supply_us, $sensor_us)}]]"
+
+# A bias that never starts settles too, onto leakage, so the awake supply current is a figure of
+# its own.
+puts "awake_current_ua = [format %.3f [expr {-1e6 * [lindex $supply end]}]]"

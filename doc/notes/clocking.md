@@ -6,17 +6,25 @@ These blocks turn the 1.2 V control lines into the 3.3 V phases and switch gates
 
 The comparator has three stages:
 
-- A continuous NMOS-input preamplifier with diode-connected PMOS loads (1 uA tail, gain about 4). It keeps the latch away from the OTA outputs.
+- A continuous NMOS-input preamplifier with cascodes and diode-connected PMOS loads (1 uA tail, gain about 7). It keeps the latch away from the OTA outputs.
 - A StrongARM latch clocked by `stb`. It evaluates while `stb` is high and is reset while `stb` is low.
 - An output hold that keeps `bit` and `bit_n` through the next cycle, since both latch outputs are high during reset.
 
 The 2 uA on `icmp` lands on a diode-connected PMOS. A half-size mirror feeds the 1 uA NMOS diode that biases the tail. When `en` is low, `icmp` is pulled to vdda and the NMOS gate line to vssa.
 
-The latch outputs drive one small inverter each (`set` and `reset`) before the hold. We first tied the NAND latch inputs straight to the latch outputs. The gate load on each latch output then depended on the held state, and a 1 mV input was decided wrongly at tt. With equal inverter loads the threshold is within the 0.5 mV step of the bench in both ramp directions.
+The threshold under mismatch is set in the preamplifier. The kit gives the sg13_hv NMOS a threshold mismatch of 7 mV um and the PMOS 4.5 mV um. The input pair is 20/4 um in weak inversion, which leaves it about 1.1 mV of offset (one sigma), and the 1/10 um loads give a gain of about 7, which divides the offset of the latch down. NMOS cascodes (4/0.45 um) sit between the pair and the loads, with their gates on `icmp`, about 1 V below VDDA. They keep the latch kick on `pre_p` and `pre_n` off the drains of the wide pair, whose gate-drain capacitance would carry it into the OTA outputs. In power-down `icmp` is at vdda, so the cascodes stay on and hold the nodes between them and the pair. At ss_cold, the tightest corner, the pair has 0.35 V across it and the cascodes 0.66 V (0.72 V and 0.59 V at tt).
+
+The latch outputs drive one small inverter each (`set` and `reset`) before the hold. We first tied the NAND latch inputs straight to the latch outputs. The gate load on each latch output then depended on the held state, and a 1 mV input was decided wrongly at tt. With equal inverter loads the threshold is within one step of the testbench ramp in both directions.
 
 The hold is a cross-coupled inverter pair with 0.4 um PMOS. `set` and `reset` each pull one side low through a single 1 um NMOS, which overpowers the PMOS and flips the pair. It replaces a NOR set-reset latch whose series PMOS nodes floated while their stacks were off. The new hold has no series stack, and it saves two MOS.
 
 The strobe rises at the rising clk edge and stays high through phi1, until p2 rises. The StrongARM must therefore hold its decision while the OTA outputs jump at autozero. A regenerated StrongARM does this without current, and its input pair stays on because the preamplifier outputs stay near 2 V. The decision testbench checks it with a 0.8 V differential jump on the inputs 10 ns after every strobe edge, with the sign alternating from cycle to cycle, and reads `bit` again 15 ns and 3 ns before the strobe falls.
+
+We met three failures on the way to the present preamplifier:
+
+- The first preamplifier had a 4/1 um pair and 1/4 um loads (gain 4.4). In a scratch DC sweep of the preamplifier with the kit's mismatch models (seeds 1 to 30, tt) the pair and loads alone gave 5.4 mV of offset (one sigma) and up to 9.7 mV, and the latch offset came on top. In scratch runs of the present decision testbench with the same seeds, 3 of 30 samples failed, with a worst reading of 12.5 mV and a standard deviation of 5.2 mV. The pair and the loads were enlarged as described above.
+- The 20/4 um pair without cascodes met the threshold (worst 5.25 mV of 30 samples at tt, in scratch runs of the same testbench with the kit's mismatch models and seeds 1 to 30), but it raised the differential charge at the strobe from 8e-5 fC to 4.1e-3 fC at tt and 4.8e-3 fC at ff_hot, and the differential charge at the reset to 7.1e-3 fC at ff_hot, above the kick budget of 0.006 fC a cycle. The latch kick reached the inputs through the gate-drain capacitance of the pair, and it grew with the pair's width: 10/8 and 12/6 um pairs gave 5e-4 and 8e-4 fC at tt, with less gain. The cascodes bring it to 2.6e-4 fC with the full pair.
+- With the earlier comparator and a 0.1 ns step cap, the decision testbench stopped at ff_hot at 46 us with a step too small, where a ramp corner met a strobe edge. The ramp corners now sit in the reset half of a cycle, and the step cap is 0.5 ns. With the earlier comparator the 0.5 ns cap gave the same figures as the 0.1 ns cap (decision time 0.926 ns at tt, 1.078 ns at ss_cold, 0.935 against 0.934 ns at ff_hot, and equal thresholds, hold errors and active currents), and a run takes about 40 s instead of 170 s.
 
 ## Phases
 
@@ -94,16 +102,18 @@ All figures are from the schematic at the three corners, without mismatch unless
 | phases_timing | NOR stack and ramp nodes, min (V) and max above VDDA (V) | -0.18, 0.13 | -0.16, 0.13 | -0.20, 0.11 | |
 | phases_timing | VDDA current, 1 MHz (uA) | 1.73 | 1.45 | 2.06 | |
 | phases_timing | VDDA current, clk held high (nA) | 0.005 | 0.0001 | 5.2 | |
-| comparator_decision | decision time, 1 mV (ns) | 0.68 | 0.77 | 0.71 | 50 |
+| comparator_decision | decision time, 1 mV (ns) | 0.91 | 1.07 | 0.91 | 50 |
 | comparator_decision | threshold, up and down ramps (mV) | +0.25, -0.25 | +0.25, -0.25 | +0.25, -0.25 | within 10 |
+| comparator_decision | threshold under mismatch, worst of 30 samples and both ramps (mV) | 5.25 | | | 10 |
 | comparator_decision | bit moved by a 0.8 V jump with the strobe high (cycles) | 0 | 0 | 0 | 0 |
-| comparator_decision | hold nodes, `set` and `reset`, min to max (V) | -0.088 to 3.32 | -0.079 to 3.00 | -0.094 to 3.64 | |
-| comparator_decision | VDDA current with the 2 uA reference (uA) | 4.29 | 4.23 | 4.34 | |
-| comparator_decision | VDDA current, en low (nA) | 0.54 | 0.51 | 2.2 | |
-| comparator_kick | common-mode charge a side at the strobe (fC) | -0.030 | -0.018 | -0.041 | |
-| comparator_kick | differential charge at the strobe (fC) | 5.4e-5 | 8.9e-5 | -1.6e-5 | |
-| comparator_kick | peak input step (mV) | 0.28 | 0.21 | 0.34 | |
-| comparator_kick | hold nodes, `set` and `reset`, min to max (V) | -0.088 to 3.32 | -0.078 to 3.00 | -0.094 to 3.64 | |
+| comparator_decision | hold nodes, `set` and `reset`, min to max (V) | -0.060 to 3.31 | -0.052 to 2.99 | -0.066 to 3.64 | |
+| comparator_decision | VDDA current with the 2 uA reference (uA) | 4.31 | 4.26 | 4.36 | |
+| comparator_decision | VDDA current, 0.8 to 1.8 us after en falls (nA) | 5.3 | 5.1 | 7.1 | |
+| comparator_kick | common-mode charge a side at the strobe (fC) | -0.015 | -0.0097 | -0.022 | |
+| comparator_kick | differential charge at the strobe (fC) | -2.6e-4 | -1.7e-4 | -3.7e-4 | |
+| comparator_kick | differential charge at the reset (fC) | 3.7e-4 | 2.2e-4 | 5.3e-4 | |
+| comparator_kick | peak input step (mV) | 0.12 | 0.089 | 0.145 | |
+| comparator_kick | hold nodes, `set` and `reset`, min to max (V) | -0.060 to 3.32 | -0.051 to 2.99 | -0.066 to 3.64 | |
 | switch_drive | logic errors (256 states, nine clocked cycles) | 0 | 0 | 0 | 0 |
 | switch_drive | slowest 10 to 90% edge, 50 fF and 100 fF loads (ns) | 1.17 | 1.52 | 1.01 | 2 |
 | switch_drive | stack nodes, min to max (V) | -0.086 to 3.39 | -0.069 to 3.06 | -0.112 to 3.73 | -0.1 to VDDA + 0.1 |
@@ -112,9 +122,13 @@ All figures are from the schematic at the three corners, without mismatch unless
 | level_shift | level_down delay, slower edge (ns) | 0.54 | 0.85 | 0.46 | |
 | level_shift | VDDA current, settled (nA) | 0.002 | 0.00002 | 1.7 | |
 
-We ran two mismatch samples of the comparator at tt. One put the threshold at +1.5 mV, and the other decided 1 through the whole ramp down to -5 mV, so its offset is beyond 5 mV. The 1 mV decision test and the 5 mV ramp only hold for the nominal device, and the offset under mismatch is still open. A larger preamplifier input pair and more preamplifier gain are the first steps.
+The comparator rows come from `signoff sim` of the two comparator testbenches at the three corners, on the present schematic with its wire loads. The threshold under mismatch comes from the decision testbench in `signoff sim` with `--samples 30` at tt (seeds 1 to 30, schematic). The worst reading of either ramp is 5.25 mV (sample 13) against the 10 mV that the architecture note (Budgets) gives the comparator threshold. The midpoint of the two ramps lies between -4.5 and +2.5 mV, with a mean of -0.48 mV and a standard deviation of 1.63 mV, and no sample moved `bit` in the hold test. The ramps step 1 mV a cycle within 10 mV of zero and 2 mV out to 18 mV, so each reading lies up to one step beyond the threshold. A threshold beyond the ramp reads as 1000 mV with its sign. In copies of the testbench with the inputs offset by 5 mV the threshold read 5.0 mV (5.25 and 4.75 mV on the two ramps), and with 25 mV of either sign it read 1000 and -1000 mV.
 
-The level_up delay at ss_cold with VDDA at 3.63 V (`--at vdd=3.63`) is 1.50 ns. The kick source is 10 kOhm and 300 fF on each input, and the threshold step of the ramp is 0.5 mV.
+The 1 mV decision test is only meaningful for a device whose threshold lies within 1 mV, so its time is given for the nominal device. Under mismatch it reads a later crossing, up to 18 us.
+
+The VDDA current with en low is read 0.8 to 1.8 us after en falls, while the larger preamplifier is still discharging. In a longer copy of the testbench at ss_cold it fell from 5.1 nA there to 0.19 nA 6 us later.
+
+The level_up delay at ss_cold with VDDA at 3.63 V (`--at vdd=3.63`) is 1.50 ns. The kick source is 10 kOhm and 300 fF on each input.
 
 ## Benches
 

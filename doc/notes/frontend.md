@@ -17,7 +17,7 @@ The sensor core holds one npn13G2 and ten unit cells. Each cell is a W/L = 3u/44
 
 `scripts/trim.tcl` runs one ngspice deck per corner, sample and supply. It sweeps V(sense) from -40 to 125 C in the 1, 3 and 10 uA states at 3.3 V, at the corner supply, and at the corner supply with 100 Ohm of rsil in the emitter return. The gain word is found at 25 C and 3.3 V and kept for the other sweeps. The curvature constant in `rtl/curvature.svh` is fitted by `scripts/fit_curvature.tcl` at tt without mismatch (K = 1.566e-4 per kelvin, CURV_K2 = 10511).
 
-The leakage figure is the sum of the magnitudes of the drain currents of every switch that is off and touches the force path in the 1 uA state (nine force switches and the dump switch of cell A), plus the npn's collector-substrate current through its substrate resistor, at 125 C. It reads the devices by their schematic names, so it must be revisited once the core is extracted.
+The leakage figure is the sum of the magnitudes of the drain currents of every switch that is off and touches the force path in the 1 uA state (nine force switches and the dump switch of cell A), plus the npn's collector-substrate current through its substrate resistor, at 125 C. The trim bench finds those switches in the netlist it simulates by their connections (drain on `force` or `dump`, gate on `selb_n`, `selc_n` or `vdda`), because an extraction numbers its devices afresh, so the figure reads the same devices on the schematic and on the extracted core.
 
 ## Results
 
@@ -38,16 +38,34 @@ All figures are from the schematic.
 
 The npn's own collector-substrate current is 85 pA of the leakage at 125 C. The output resistance of a cell, seen at `force` in the 1 uA state at ff_hot, was about 14 GOhm in a scratch DC sweep. `vcm` measured 1.41 V (ss_cold), 1.45 V (tt) and 1.59 V (ff_hot) at the corner temperatures only.
 
+## Recovered points in the trim sweeps
+
+The trim log shows "the temperature limiting function received NaN" once, followed by gmin stepping. Newton fails at the first three points (-40, -35 and -30 C) of every `dc temp` sweep in the deck, in each state (1, 3 and 10 uA) and each run (nominal, supply and series), and ngspice recovers those points by gmin stepping. We located the points at tt. The deck needs gmin stepping 27 times at every corner, and once more for the leakage point. In the failed iterates the thermal node of the sensor's self-heating network goes to NaN. ngspice prints the notice once per process, on stderr and so at the top of the log, and it belongs to the first sweep (nominal, 1 uA, -40 C). A sweep run in a process of its own shows it at -40 C every time.
+
+Self-heating is not the cause. With `selft=0` on the sensor the same three points fail, without the NaN. With every npn13G2 replaced by a resistor only the first point of a sweep fails, and the sensor npn alone brings back the other two. A `.nodeset` of `sense`, `force` and `dump` near the solution lets the first point converge directly, but the next two still fail. We kept the deck unchanged and checked the recovered points instead, on scratch copies of the trim deck (schematic core of commit 6506ec0 with self-heating off in the dump replicas, tt at 3.3 V, ss_cold at 2.97 V, ff_hot at 3.63 V):
+
+| check | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| V(sense) against the same sweeps run from 125 down to -40 C, where -40 to -30 C are reached by continuation, worst point | 3.5 nV | 7.2 nV | 12.1 nV |
+| V(sense) against the same deck with reltol 1e-7, worst point | 3.5 nV | 6.5 nV | 3.9 nV |
+| self-heating shift of V(sense) at -40 C, 1 / 3 / 10 uA states | -9.6 / -27.6 / -87.0 uV | -8.4 / -24.0 / -75.5 uV | -11.2 / -32.1 / -101.2 uV |
+| self-heating shift of dV310 at -40 C | -59.4 uV | -51.5 uV | -69.1 uV |
+| trimmed reading with self-heating less without, at -40 / 25 / 125 C | -0.007 / -0.002 / 0.008 C | -0.005 / -0.001 / 0.008 C | -0.010 / -0.004 / 0.007 C |
+
+The shift is V(sense) less that of the same deck with `selft=0` and reltol 1e-7. The reference needs the tight setting, because with the bench's reltol of 1e-4 the `selft=0` sweeps differ by up to 31 uV between the two sweep directions, while the sweeps with self-heating agree within 12 nV. At every point the shift equals the rise of the thermal node times dVBE/dT at constant current within 4.6%, and the ratio moves smoothly from 1.04 at -40 C to 0.97 at 125 C with no step between the recovered points and the rest. The recovered points are therefore the operating points of the model. The extracted core, with self-heating in its dump replicas as well, shows the same pattern at tt (28 gmin steppings and one NaN notice), and its recovered points agree with the reverse sweep within 3.5 nV.
+
+In the 10 uA state the array delivers 8.1 uA at -40 C at tt, the sensor warms by 73 mK and dVBE/dT is -1.13 mV/K. Self-heating then acts like -10.5 Ohm in series, about 59 uV of dV310, where the architecture note estimates 16 Ohm and 110 uV. Like a series resistance it largely cancels in the combined delta-VBE, and it moves the trimmed reading by 0.01 C at most.
+
 ## Design notes
 
 - A first vcm of two stacked NMOS diodes at low overdrive moved from 1.50 V (ff_hot) to 1.83 V (ss_cold). A single long NMOS diode biased near its zero-TC current density holds 1.41 to 1.59 V instead.
 - The first unit drain bias left the unit device at 0.8 V across it with about 1 V of overdrive, so it was in triode at tt. The cascode diode was made longer to put the drain about 1.2 V below VDDA.
 - With switch wells on VDDA the force switch needed about 1.4 V of source voltage at ss_cold because of body effect. The switches now sit in the cell's own well.
 - The wake took 13 us at ss_cold because the NMOS mirror line carried about 670 um2 of gate at 0.25 uA and the beta multiplier's slow mode set the tail. Halving L on the NMOS and PMOS mirror lines at the same W/L cut the gate area by four and the wake to under 6 us. L = 2u was tried first and made the core current spread by a factor of 4.8 across corners, so the mirrors stay at 4u.
-- The sensor npn stalled the transient at the en edge at ff_hot ("timestep too small"). The wake deck sets gmin to 1e-13, which lets it run. Self-heating is left on in the sensor and turned off in the dump replicas, which carry no current in the 10 uA state.
+- The sensor npn stalled the transient at the en edge at ff_hot ("timestep too small"). The wake deck sets gmin to 1e-13, which lets it run. Self-heating is on in the sensor and in the dump replicas, as in the kit's model, since the extracted core carries no per-device setting.
 
 ## Not run
 
-- Mismatch beyond two samples, and the crossings of the corners.
+- Mismatch beyond two samples. The crossings of the corners are in the design notes (crossings).
 - sigma(I)/I of the unit cell was not measured; the size follows the kit's mismatch coefficients.
 - Wake and power-down at the supply extremes other than the corner's own.

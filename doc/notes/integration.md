@@ -58,6 +58,8 @@ The whole-macro transient decks use gear integration with reltol 1e-4, gmin 1e-1
 | trap, reltol 1e-4 (before the idle fix) | stopped at 33.8 us | | |
 | gear, reltol 1e-4, trtol 1 | ran to 70 us | ran to 70 us | ran to 70 us |
 
+With the wire loads and the 5 ns step (gap cell still with its feedback device), the looser settings still stopped at ss_cold, on scratch copies of the convert deck run to 100 us: trapezoidal with reltol 1e-3 at 41.8 us and gear with reltol 1e-3 at 58.8 us (119561 iterations, 7437 rejected points). The gear run spent about 4400 iterations a clocked cycle, no fewer than the tight settings, because they went into failed solves and their retries. With the new gap cell the gear run with reltol 1e-3 still had 44 failed solves in 58 us (section below), most on the sensor npn, so no looser setting was taken up.
+
 After a rejected time point this ngspice retries Newton from the failed iterate, not from the accepted solution. It does so for the built-in npn13G2 (VBIC) as well as for the OSDI devices (every MOS and the rsil and rppd resistors), so an earlier version of this note that spared the built-in devices was wrong. Most failed solves recover. In the third round of the design review a diagnostic build of the simulator, used for diagnosis only, counted 20 recovered failed solves and one fatal one in a convert run at ss_cold, every one starting on the gap cells' outputs in `phases`. The fatal one is an iterate that has run away (136 V on `phase2_late`, then the npn collectors at +-1000 V), and every retry starts from it, down to a step of 2e-20 s. "Trouble with" in the log names the last device that limited, not where the failure began. Looser settings take longer steps into the switching bursts, so solves fail more often.
 
 We also tried these, none of which reached the conversion: `itl4` 200 (stops earlier), `vntol=1e-5 abstol=1e-11`, the sensor with `selft=0`, and a scratch npn card without quasi-saturation (rci and qco at zero). `maxord=2` is already the default, and an `itl4` below 100 is raised to 100, so the trials of `maxord=2` and `itl4` 50 listed here before ran the default settings. Tight settings too stopped in 4 of 6 runs at tt within 17 us while the logic still clocked the whole wait, where nothing balances the integrator. With the idle fix, the tight runs of 40 to 80 us that we made at the three corners ran through. The full-length runs that still stopped are in the next section.
@@ -68,9 +70,9 @@ The tight settings cost the iterations that the plan's goal of 1000 a cycle does
 
 The kit's npn13G2 card sets `ikp` to `.00E-04`, which is zero, where the npn13G2l and npn13G2v cards have 1.00E-04. A local copy with the value restored moved a stop but did not remove it, so the kit is used as installed.
 
-## Full-length whole-macro runs (design failure, open)
+## Full-length whole-macro runs (design failure)
 
-Runs of 40 to 80 us ran through at every corner, but the full-length runs still stop with "timestep too small" on the sensor npn. Each stop falls one gap after a clock edge, where p1 or p2 closes, Ci or the autozero switch closes and the sensor current steps:
+On the first landing, runs of 40 to 80 us ran through at every corner, but the full-length runs stopped with "timestep too small" on the sensor npn, each one gap after a clock edge:
 
 | design | run (tight settings) | result |
 |---|---|---|
@@ -82,21 +84,20 @@ Runs of 40 to 80 us ran through at every corner, but the full-length runs still 
 | five bursts, make-before-break selects | convert at tt and ff_hot, convert_d13 at ff_hot | ran: counts 82, 111 and 50 against ideals 81.656, 110.785 and 50.297 |
 | five bursts, make-before-break selects | offset at tt and ss_cold, 3.63 V | stopped at 35.8 us and 31.2 us |
 
-Each stop is one failed Newton solve that ngspice cannot recover from (simulator settings, above). We have not found which device evaluation diverges first. The make-before-break selects were one guess, since a unit cell whose steering pair is off for a moment pushes its current into a floating node. They did not remove the stops. The rows whose runs stop stand in the pending list with this reason.
+The make-before-break selects were a guess that did not remove the stops. The cause, found in the third round of the design review with a diagnostic build of the simulator that logs every failed Newton solve, was elsewhere. Every failed solve began on the gap cells' regenerative outputs (`phase1_late`, `phase2_late`), which carried almost no capacitance, and a fatal one ran away to over 100 V and took the npn collectors with it. A second kind was one 20 ns step, the decks' maximum, across the clock's input edge, in which the clock buffer, the `aclk` shifter and the phases NOR all switched.
+
+The fixes, in the order they were made:
+
+- Every regenerative node and every node between switching stages carries the wire load of its layout: 2 to 3 fF on the nodes inside a block, 5 fF on the gap outputs and 10 fF on each control line between blocks (`cparasitic`, in the netlists' WIRE LOADS and ROUTE LOADS sections). Every edge stays well inside 2 ns at ss_cold: 0.48 ns for the phases and 1.53 ns for the slowest switch_drive output in the block testbenches.
+- The clocked whole-macro decks (convert, convert_d13, settings, offset and powerdown) limit the step to 5 ns, so no step spans the clock's input edge.
+- With both, the runs that had stopped ran to their end (the four-burst gap cell with feedback, schematic core, sensor `selft=0`): offset with 3.63 V gave 21.7 uV at tt and 13.8 uV at ss_cold, convert_d13 counted 37 against 37.052 at tt and 29 against 28.674 at ss_cold, and convert counted 63 against 63.26 at ss_cold (6059 iterations a cycle, 56.9 CPU minutes).
+- The diagnostic build, on a scratch copy of the convert deck at ss_cold with gear and reltol 1e-3, still logged 56 failed solves between 30 us and the stop at 58.8 us, 35 of them starting on the phases' gap nodes. The gap cell's feedback device formed a loop whose gain exceeds one within a time step, and Newton swung between about 2.0 and 2.3 V on `phase2_late` for 100 iterations. The gap cell now has no feedback: three inverters square the ramp. The capacitor went from 14 to 17 fF, because without the feedback the gap was 4.8 ns at the crossing of fast MOS, -40 C and 3.63 V (design notes, crossings).
+- With the new gap cell and the tight settings, the diagnostic build logged no failed solve in a 60 us convert run at ss_cold (217089 iterations, 52773 accepted and 18052 rejected points, every rejection a truncation-error one). With gear and reltol 1e-3 it logged 44 in the first 58 us, 24 of them starting on the sensor npn's internal collector a few ns after the selects switch, and 13 on the first inverter after a ramp. We stopped that run there.
+
+The runs of the present design are in the README, from the clean-clone CI run.
 
 ## Sensor self-heating in the whole-macro transients
 
-The plan keeps the kit's models unchanged, the sensor's self-heating included. With it, the whole-macro transient stopped at two of three corners, each time with "the temperature limiting function received NaN" from the sensor's thermal network, then "timestep too small" on the sensor:
+On the first landing the whole-macro transients stopped at two of three corners with the sensor's self-heating on, each time with "the temperature limiting function received NaN" from the sensor's thermal network, so their decks set `selft=0` on the sensor and on the DC deck of their ideal counts.
 
-| run (signoff sim, tight settings, sensor `selft=1`) | result |
-|---|---|
-| convert, tt | stopped at 278.3 us, 13 cycles before the end |
-| convert, ss_cold | stopped at 46.8 us, the 13th converting cycle |
-| convert, ff_hot | ran: count 111, ideal 110.58 from the DC dV310 of 43.195 mV, 4815 iterations a cycle |
-| convert_d13, tt | ran: count 37, ideal 37.028 from the DC dV13 of 28.928 mV, margin 3.72 |
-| convert_d13, ss_cold | stopped at 46.8 us, as convert |
-| convert_d13, ff_hot | ran: count 50, ideal 50.268 from the DC dV13 of 39.272 mV, margin 5.02 |
-
-Three scratch runs at ss_cold with the sensor's self-heating on also stopped, at 71.3 us with a 18 ns step limit, at 31.8 us with 10 fF on every unit cell's cascode node, and at 55.8 us with the select drivers five times weaker. With `selft=0` on the sensor a scratch run at ss_cold ran 80 us. The kit's thermal node is a temperature, and at -40 C an iterate need only swing it by 233 K to reach 0 K, which is where we expect the NaN to come from. We did not confirm that.
-
-So the whole-macro transient decks (convert, convert_d13, settings, offset, powerdown and wake) set `selft=0` on the sensor, and the DC deck that gives their ideal counts does the same, so that the count and its ideal come from one model. The trim bench keeps the self-heating, so the reading and the series-resistance rows see it.  The comparison the plan asks for before such a model choice could be made at ff_hot only, where runs with self-heating ran through: with it the four-burst design counted 111 against an ideal of 110.58 and convert_d13 50 against 50.268. Without it the landed design counted 111 against 110.785 and 50 against 50.297. The counts agree, and the ideals differ by 0.2 and 0.03 counts. The nine dump replicas set `selft=0` in every bench. They carry no current in the 10 uA state, where the kit's thermal network stalls, and their voltage is never sampled.
+With the wire loads and the 5 ns step, scratch copies of the convert deck with the extracted core, whose npn devices carry no `selft` and so have the kit's self-heating on, ran 120 us (85 clocked cycles) at ss_cold and tt. Through signoff the wake and powerdown benches ran at ss_cold with the extracted core (5.21 us and 0.24 nA). So every bench now uses the kit's npn13G2 unchanged, the dump replicas included, and the sensor core is simulated from its extraction. The count and its ideal still come from one model.

@@ -44,7 +44,7 @@ All runs are schematic, with the real `analog/bias.sp`, through `signoff sim`, w
 | DC gain (dB) | loop | 93.5 | 93.1 | 93.4 |
 | DC gain, each output at vcm +-0.4 V (dB) | ota_gain | 93.1 | 92.7 | 92.9 |
 | output CM minus vcm, at +-0.4 V (mV) | ota_gain | 10 | 23 | 3 |
-| worst step error against (Cs dV - b Cr VREF)/Ci (%) | integrator_step | 0.045 | 0.045 | 0.066 |
+| worst step error against (Cs dV - b Cr VREF)/Ci (%) | integrator_step | 0.52 | 0.23 | 0.26 |
 | residual 300 ns after p2 closes (% of step) | integrator_step | 1e-5 | below 1e-5 | below 1e-5 |
 | residual 300 ns after p1 closes (% of output) | integrator_step | 3e-6 | 4e-6 | 2e-6 |
 | integrator VDDA current (uA) | integrator_step | 36.8 | 27.7 | 53.3 |
@@ -53,7 +53,9 @@ The VDDA current contains the 5 uA reference diode, which the budget books under
 
 The loop testbench loads the outputs with the real `analog/comparator.sp`, held in reset (stb low). With an estimated 30 fF a side instead, the CMFB margin was 67.9 to 70.3 degrees. The step testbench still uses the 30 fF estimate. The step error grows with the stored output, by about 1e-4 per 0.12 V at tt, and stays within 0.1% over +-0.48 V of differential output.
 
+The step error row is from a rerun of the step testbench on 2026-12-23 (signoff sim, schematic). The first landing's table gave 0.045, 0.045 and 0.066% there, and with the same blocks and testbench those figures did not reproduce. We have not found the cause. The count rows do not depend on Ci, and the convert runs meet them, but the step error stays an open item of this block. The crossings are in the design notes (crossings).
+
 ## Not run
 
-- Mismatch samples, the crossings outside the three corners, and power-down current.
+- Mismatch samples and power-down current.
 - Switch charge and kick with the real comparator, which belong to the offset bench.
