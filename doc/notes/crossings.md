@@ -127,7 +127,7 @@ The targets are the specification's rows, the budgets of the architecture note a
 
 ## Failures and narrow margins
 
-- **Phases non-overlap, ff at -40 C and VDDA 3.63 V.** The gaps are 4.82 ns (p2 to p1) and 4.84 ns (p1 to p2), against at least 5 ns. The gap is the time a long PMOS takes to charge 14 fF, and fast MOS at -40 C give that PMOS the most current, so this crossing is the shortest case. At 2.97 V the gaps are 6.07 ns, and at tt, ss_cold and ff_hot they are 6.86, 7.35 and 7.13 ns with the same cell (scratch `signoff sim` of phases_timing at the three corners, same work tree). The earlier gap cell, with its regenerative pull-up, gave 5.06 ns at this crossing in the first pass. Nothing overlaps yet, but the budget is missed.
+- **Phases non-overlap, ff at -40 C and VDDA 3.63 V (mended).** With the first gap cell without feedback the gaps were 4.82 ns (p2 to p1) and 4.84 ns (p1 to p2), against at least 5 ns. The gap is the time a long PMOS takes to charge the ramp capacitor, and fast MOS at -40 C give that PMOS the most current, so this crossing is the shortest case. The earlier gap cell, with its regenerative pull-up, gave 5.06 ns here. The ramp capacitor went from 14 to 17 fF (3.3 um square). A rerun of phases_timing at this crossing then gave 5.48 and 5.51 ns, and 6.90 ns at 2.97 V, and at tt, ss_cold and ff_hot 7.79, 8.35 and 8.09 ns (signoff sim, 2026-12-23, schematic). The table above keeps the figures of the full run with the 14 fF ramp.
 - **OTA gain at the edge of the swing, ss at 125 C and VDDA 2.97 V.** With each output 0.4 V from `vcm` the DC gain falls to 53.6 dB, against 80 dB in the budget and 89.3 dB at rest. `vcm` is 1.75 V there (1.59 V at ff_hot), so the output held 0.4 V above it sits at 2.19 V, only 0.13 V below the folding node at 2.32 V, and the upper PMOS cascode is in triode. At 3.63 V the same point keeps 92.6 dB. The loop deck's gain and margins, taken at rest, are met. Whether the count suffers depends on how far the integrator swings in a conversion at this corner, which needs the whole-macro run.
 - **Integrator step error, ff at -40 C.** The worst step error is 2.3% at VDDA 3.63 V and 0.72% at 2.97 V, in the first cycle after the clear, and up to 0.28% in later cycles. The same bench at the three corners in the same work tree gave 0.52% (tt), 0.23% (ss_cold) and 0.26% (ff_hot), also in the first cycle, where the integrator note lists 0.045 to 0.066%. We did not find the cause. The error grows with VDDA at the fast corner, which points at switch charge rather than OTA gain (93 dB there). The figure gates no row, and the converter offset bench is the check that counts.
 - **Switch drive stack nodes, ss at 125 C.** They reach -0.119 V and VDDA + 0.114 V, outside the -0.1 V to VDDA + 0.1 V bound of the clocking note, as ff_hot already does at its low end (-0.112 V). Logic and edges are met.
@@ -139,4 +139,4 @@ Every other figure meets its target at every crossing, the redesigned comparator
 ## Not run
 
 - The whole-macro transients and mismatch samples at the crossings.
-- The extracted sensor core, with self-heating in its dump replicas, which entered the work tree and the sign-off configuration during the run. `make crossings` now takes it into the trim and bias_wake benches, and it must be run again for them, and for the comparator and phases after any further change to those blocks.
+- The extracted sensor core, with self-heating in its dump replicas, which entered the work tree and the sign-off configuration during the run. `make crossings` now takes it into the trim and bias_wake benches, and it has not been run again for them. Only phases_timing was rerun after the ramp capacitor changed, at the two fast and cold crossings with VDDD 1.08 V.
