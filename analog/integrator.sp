@@ -38,9 +38,9 @@ XCSN12 sn replica cap_cmim w=5.77u l=5.77u
 * Cs_n's bottom plates sit on a passive copy of the sense node rather than on vssa.
 * With the plates on vssa the two summing nodes saw different impedances when az and ci
 * opened, the switch charge split differently on each side, and the held-still converter
-* drifted by 0.3 to 0.75 fC a cycle. XCREP must follow the extracted sense node
-* capacitance once the sensor and its route are drawn.
-XCREP replica vssa cap_cmim w=11.55u l=11.55u   $ about 200 fF, sense route, array drains and npn
+* drifted by 0.3 to 0.75 fC a cycle. XCREP follows the sense node capacitance: the
+* routes of the analog top and the extracted core's wiring on sense and force.
+XCREP replica vssa cap_cmim w=12.05u l=12.05u   $ about 218 fF: 200 fF of route and npn, 18 fF of extracted core wiring
 XRREP replica vssa vssa rppd w=0.5u l=16u b=0   $ about 8.6 kohm, the npn at 3 uA
 
 * REFERENCE CAPACITORS

@@ -47,6 +47,14 @@ The loop testbench was run again with the replica in place. Its `sense` pin is o
 | CMFB phase margin (deg) | 66.8 | 68.6 | 65.6 |
 | DC gain (dB) | 93.5 | 93.1 | 93.4 |
 
+## Sense replica from the extraction
+
+With the drawn core, the sense node carries 218 fF besides the npn: the 200 fF of the two routes in the analog top, and 18.4 fF of extracted core wiring on `force` (17.15 fF) and `sense` (1.29 fF). Scratch copies of the project ran the offset bench at tt with 3.63 V (signoff sim, extracted core, 2026-12-23). With the replica left at 200 fF the offset was 41.4 uV, against the 30 uV row. With it at 218 fF (cap_cmim 12.05 um square) it was 1.5 uV, so the replica now follows the extraction.
+
+## Offset under mismatch
+
+The same two runs carried five fixed-seed mismatch samples each. With the replica at 218 fF the offset of the samples was 65 to 148 uV at 3.63 V, and the charge a cycle had a sigma of about 66 aC, where the nominal run gave -0.9 aC. So the offset under mismatch is set by mismatch in the switches or the OTA, not by the sense impedance, and it misses the 30 uV of the project row. In the count it is about 0.4 count at most over 256 cycles. We have not yet found which devices set it. The row stands in the pending list.
+
 ## Timestep failures
 
 Two kinds of failure were found in the whole-macro transients. After a failed Newton solve this ngspice, built with the predictor, retries from the failed iterate rather than from the accepted point, for the built-in npn13G2 as well as for the OSDI devices. Most retries recover. A run ends only when an iterate has run away (hundreds of volts on a node) and every retry down to the minimum step (2e-19 s here) starts from it.
