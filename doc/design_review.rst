@@ -240,8 +240,11 @@ for diagnosis only. V1 to V7 are its findings.
    * - V4
      - moderate
      - The trim bench's log showed a NaN from the sensor's thermal network, then gmin stepping.
-     - See the design notes (front end) for the sweep point and the comparison.
-     - ``trim`` bench log, design notes (front end)
+     - Newton fails at the first three points (-40 to -30 C) of every sweep, with or without
+       self-heating, and gmin stepping recovers them. The recovered points agree with the same
+       sweep run from 125 C down within 12 nV and with reltol 1e-7 within 6.5 nV, and the
+       self-heating shift follows the thermal rise times dVBE/dT within 4.6%. The deck is unchanged.
+     - ``trim`` bench log, scratch sweeps recorded in the design notes (front end)
    * - V5
      - minor
      - The design notes had the simulator's retry behaviour wrong and listed ``maxord=2`` and

@@ -15,42 +15,50 @@ angle-therm is a hard-macro die-temperature sensor for IHP SG13G2, placed once p
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and names the run that made it. The sign-off itself is `signoff run signoff/angle_therm.toml`, which CI runs whole; what is not met stands in `signoff/pending`.
+The sensor core is drawn, and every figure below comes from the extracted core with the other blocks as schematics with estimated wire loads, except where the run says otherwise. The sign-off itself is `signoff run` on `signoff/angle_therm.toml` and `signoff/sensor_core.toml`, which CI runs whole; what is not met stands in `signoff/pending`.
 
-| row | limit | result | run |
-|---|---|---|---|
-| temp_error | 1.5 C (stretch 0.5 C) | 0.244 C, worst of 30 samples at each corner and supply | `.ci/run` of 2026-12-22, trim bench, schematic |
-| series_resistance | 0.3 C (stretch 0.1 C) | 0.0117 C, worst of the same 180 runs | the same run, trim bench, schematic |
-| leakage into `force` at 125 C (design review R6) | 150 pA | 77.6 to 109.5 pA | the same run, trim bench, schematic |
-| wake | 20 us | 5.34 us worst (tt), 5.18 us at ss_cold, 4.85 us at ff_hot | the same run, wake bench, schematic |
-| powerdown_current | 200 nA | 22.0 nA at ff_hot | the same run, powerdown bench, schematic |
-| ota_phase_margin | 60 deg | 91.2 deg worst (ff_hot) | the same run, loop bench, schematic |
-| cmfb_phase_margin | 60 deg | 65.6 deg worst (ff_hot) | the same run, loop bench, schematic |
-| ota_dc_gain (project row) | 80 dB | 93.1 dB worst | the same run, loop bench, schematic |
-| logic_reset | 0 unknown outputs | 0 | the same run, reset bench (Icarus) |
-| count_typical | 1 count | 0.344 count at tt: count 82 against an ideal 81.656 from dV310 = 31.897 mV | the same run, convert bench, schematic |
-| count | 1 count | 0.215 count at ff_hot (111 against 110.785). Not measured at ss_cold, where ngspice stops the run at 43.8 us (pending) | the same run, convert bench, schematic |
-| active_current | 100 uA | 55.5 uA at tt, averaged over the 256 converting cycles | the same run, convert bench, schematic |
-| count_d13 (project row) | 1 count | 0.297 count at ff_hot (50 against 50.297). Not measured at tt and ss_cold, where ngspice stops the run (pending) | the same run, convert_d13 bench, schematic |
-| stuck_mode_margin (project row) | 2 counts | 5.095 counts at ff_hot. Not measured at tt and ss_cold (pending) | the same run, convert_d13 bench, schematic |
-| converter_offset (project row) | 30 uV | 3.7 to 5.9 uV at tt, ss_cold and 2.97 V, and at ff_hot at both supplies. Not measured at tt and ss_cold with 3.63 V, where ngspice stops the run (pending) | the same run, offset bench, schematic |
-| iterations_per_cycle (goal, plan) | 1000 | 5566 at tt, 5227 at ff_hot (pending) | the same run, convert bench, schematic |
+| row | limit | result |
+|---|---|---|
+| temp_error | 1.5 C (stretch 0.5 C) | 0.240 C, worst of 30 samples at each corner and supply |
+| series_resistance | 0.3 C (stretch 0.1 C) | 0.0097 C, worst of the same 180 runs |
+| leakage into `force` at 125 C (design review R6) | 150 pA | 77.1 to 107.6 pA |
+| wake | 20 us | 5.43 us worst (tt), 5.21 us at ss_cold, 4.92 us at ff_hot |
+| awake_current (project row) | at least 5 uA | 39.5 to 76.1 uA |
+| powerdown_current | 200 nA | 22.5 nA at ff_hot |
+| ota_phase_margin | 60 deg | 89.1 deg worst (ff_hot) |
+| cmfb_phase_margin | 60 deg | 72.3 deg worst (ff_hot) |
+| ota_dc_gain (project row) | 80 dB | 93.1 dB worst |
+| logic_reset | 0 unknown outputs | 0 |
+| count_typical | 1 count | 0.505 count at tt: 82 against an ideal 81.495 from dV310 = 31.834 mV |
+| count | 1 count | 0.131 at ss_cold (63 against 63.131), 0.420 at ff_hot (111 against 110.580) |
+| active_current | 100 uA | 56.8 uA at tt, averaged over the 256 converting cycles |
+| count_d13 (project row) | 1 count | 0.028 (tt), 0.345 (ss_cold), 0.268 (ff_hot) |
+| stuck_mode_margin (project row) | 2 counts | 3.720 (tt), 2.911 (ss_cold), 5.022 (ff_hot) |
+| converter_offset (project row) | 30 uV | 0.21 to 6.73 uV at the three corners and both supplies |
+| converter_offset_mismatch (project row) | 30 uV | 70 to 122 uV at 2.97 V and 65 to 148 uV at 3.63 V over five samples at tt (pending) |
+| comparator_threshold (project row) | 10 mV | 5.25 mV worst of 30 samples at tt |
+| iterations_per_cycle (goal, plan) | 1000 | 5855 to 6556 (pending) |
 
-The run was a whole `.ci/run` of the commit before this README's figures were written in, on a clean clone with an empty HOME on 2026-12-22, on 8 cores. It took 43 minutes, with `make settings-check` running beside it for its first few minutes.
+Every figure is from one whole `.ci/run` of commit 5f4da26 on a clean clone with an empty HOME, on 2026-12-23, on 8 cores. It took 58.5 minutes and ended with SIGNOFF OPEN for the macro, every failing item on the pending list, and SIGNOFF PASS for the drawn core. The drawn core's own run gave the same temp_error (0.240 C) and DRC, LVS and extraction clean, with 343 fF of extracted wiring on 7848 um2.
 
-The transient benches start from zero with the supplies ramping, because the whole macro has no DC operating point that ngspice finds. Every bench uses the kit's models unchanged, the npn13G2's self-heating included, and simulates the sensor core from the extraction of its drawn layout. The other blocks are schematics with estimated wire loads. The logic rows, the model's agreement, the logic fault and the datasheet are not built yet. `signoff/pending` lists every open item with its reason.
+The transient benches start from zero with the supplies ramping, because the whole macro has no DC operating point that ngspice finds. Every bench uses the kit's models unchanged, the npn13G2's self-heating included. The logic rows, the model's agreement, the logic fault and the datasheet are not built yet. `signoff/pending` lists every open item with its reason.
 
 ## Simulation cost and CI
 
-The whole-macro transients (convert, convert_d13, offset, powerdown and wake) are the costly part of CI. They use gear integration with reltol 1e-4, gmin 1e-12 and trtol 1, the same settings as every other bench. Every looser setting we tried, trapezoidal or gear with reltol 2e-4 and 1e-3, stopped with "timestep too small" in the first cycles after the analog clock started, at one corner or more (design notes, integration). `make settings-check` runs the comparison that a looser choice would need, 64 cycles at every corner in both modes, and is not part of CI. With the tight settings the chosen and the tight run are the same.
+The whole-macro transients are the costly part of CI. They use gear integration with reltol 1e-4, gmin 1e-12 and trtol 1, the same settings as every other bench, with the step limited to 5 ns in the clocked decks so that no step spans the clock's input edge. Looser settings still fail Newton solves at ss_cold (design notes, integration), so none is used.
 
-| bench | corner | iterations a clocked cycle | CPU minutes (rusage analysis time) |
-|---|---|---|---|
-| convert | tt | 5566 | 40.6 |
-| convert | ff_hot | 5227 | 38.0 |
-| convert_d13 | ff_hot | 5234 | 28.4 |
+| bench | corner | iterations a clocked cycle | rejected time points | CPU minutes (rusage analysis time) |
+|---|---|---|---|---|
+| convert | tt | 6326 | 144708 | 50.5 |
+| convert | ss_cold | 6556 | 147371 | 53.1 |
+| convert | ff_hot | 5855 | 128514 | 46.6 |
+| convert_d13 | tt | 6397 | 110810 | 39.4 |
+| convert_d13 | ss_cold | 6616 | 111701 | 40.5 |
+| convert_d13 | ff_hot | 5904 | 97773 | 36.1 |
 
-The first cut took 9380 iterations a converting cycle and clocked the whole wait, so its convert run took about 2.4 hours a corner on this host. The plan's goal of 1000 iterations a cycle is not met and stands in `signoff/pending`. signoff runs each bench at each corner on a core of its own, and the whole-macro runs take about 240 CPU minutes in all when every one runs to its end, so CI needs at least 4 cores to finish inside its two hours, and took 43 minutes on 8. The convert and convert_d13 benches time out at 80 and 70 minutes.
+The figures are from the same CI run, with eight runs side by side on 8 cores. No run stopped, and a diagnostic build of the simulator logged no failed Newton solve in a 60 us convert run at ss_cold with these settings, so every rejected time point is a truncation-error one. The offset runs took 4 to 7 minutes each, powerdown and the block benches less.
+
+The convert and convert_d13 benches time out at 100 and 95 minutes, 1.9 and 2.3 times their slowest corner here. On a host that runs 1.5 times slower, as a shared host did in our scratch runs (75 CPU minutes for convert at ff_hot with 14 runs on 8 cores), convert at ss_cold needs about 80 minutes and still fits its time-out, and CI then takes about 90 minutes. signoff runs each bench at each corner on a core of its own, and the whole-macro runs take about 290 CPU minutes in all, the offset runs about 90 more, so CI needs at least 5 cores to stay inside its two hours. The plan's goal of 1000 iterations a cycle is not met and stands in `signoff/pending`.
 
 ## Set-up
 

@@ -66,6 +66,8 @@ We also tried these, none of which reached the conversion: `itl4` 200 (stops ear
 
 `make settings-check` was run once, on the five-burst design before the select drivers were made to break after they make. Since the chosen settings are the tight ones, it runs each transient once and compares it with itself, and records the figures. At ff_hot it passed in both modes (66 and 98 decisions, integrator state -129.5 mV and -40.7 mV at the last strobe, DC dV13 39.295 mV and dV310 43.275 mV). At tt the D310 run passed (state 11.5 mV) and the D13 run stopped at 75.3 us, and at ss_cold the D310 run stopped at 64.8 us, so the check failed there.
 
+After the wire loads and the new gap cell, `make settings-check` was started once more (its command with two cores, the chosen settings still the tight ones). It was stopped after 33 minutes, before any of its transients had ended, to free the cores for a clean-clone CI run, so it gave no figure this time. No looser setting was taken up, so the check has nothing new to compare: the scratch runs above show the looser settings still failing solves at ss_cold.
+
 The tight settings cost the iterations that the plan's goal of 1000 a cycle does not allow, so that goal stands open in the pending list with its measured figure.
 
 The kit's npn13G2 card sets `ikp` to `.00E-04`, which is zero, where the npn13G2l and npn13G2v cards have 1.00E-04. A local copy with the value restored moved a stop but did not remove it, so the kit is used as installed.

@@ -67,5 +67,5 @@ Of the 17.15 fF on `force`, 8.0 fF is to `dump`, which sits near the force volta
 
 ## Caveats
 
-- The extracted netlist carries no `selft`. The nine dump replicas are simulated with the model's default self-heating (selft=1) instead of the schematic's selft=0, and the extracted `sensor_core` takes no `selft` parameter. The trim bench ran at every corner in this state.
+- The extracted netlist carries no `selft`, so the extracted `sensor_core` takes no `selft` parameter. The schematic now leaves `selft` at the kit's default on every npn as well, and the whole-macro benches run the extracted core with self-heating on (design notes, integration).
 - Not run: wire resistance, antenna and density rules.
