@@ -15,15 +15,15 @@ build/rtl/therm_cosim_%.vvp: $(RTL) benches/cosim/therm_cosim.sv
 	iverilog -g2012 -I rtl -P therm_cosim.N=$* -o $@ rtl/therm_ctrl.sv benches/cosim/therm_cosim.sv
 
 # Typical-corner conversion of the whole macro; prints count and ideal.
-convert: rtl
+convert: rtl layout
 	signoff sim $(CONFIG) convert --corner tt
 
-convert-d13: rtl
+convert-d13: rtl layout
 	signoff sim $(CONFIG) convert_d13 --corner tt
 
 # The whole-macro transient settings against gear with reltol 1e-4, 64 cycles at every corner in
-# both modes. Not part of CI; its figures are recorded in the design notes (numerics).
-settings-check: rtl
+# both modes. Not part of CI; its figures are recorded in the design notes (integration).
+settings-check: rtl layout
 	signoff sim benches/settings.toml settings
 
 # Each block's shortest bench, the loop deck and the trim bench once at the crossings of the corners,
@@ -32,14 +32,15 @@ settings-check: rtl
 CROSSINGS := ss_hot_a297_d108,ss_hot_a297_d132,ss_hot_a363_d108,ss_hot_a363_d132,ff_cold_a297_d108,ff_cold_a297_d132,ff_cold_a363_d108,ff_cold_a363_d132
 CROSSING_BENCHES := bias_wake comparator_decision comparator_kick integrator_step level_shift ota_gain phases_timing switch_drive loop trim
 
-crossings:
+crossings: rtl layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2
 
 test: rtl
 	tclsh tests/run.tcl
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/sensor_core.toml
 
 # The drawn sensor core, and its picture in the design notes.
 layout: build/layout/sensor_core.gds

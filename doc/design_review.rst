@@ -175,12 +175,9 @@ inverter chain on the kit, and R15 to R19 from a reading of the revised plan.
        ``[spice]`` options reach the DC benches. ``selft=0`` shifts dV310 by about 110 uV at -40 C.
      - Relaxed options in the whole-macro transient decks only, the kit's models unchanged, the
        comparison at three corners in both modes with the DC dV and the ideal count.
-     - ``make settings-check``. No relaxed option is used anywhere. Not met for the models: with the
-       sensor's self-heating on, the kit's thermal network returned NaN and stopped the convert runs
-       at tt and ss_cold, so the whole-macro transients and the DC deck of their ideal counts set
-       ``selft=0`` on the sensor, and the count and its ideal come from one model. The trim bench
-       keeps the self-heating. Counts with and without it are compared in the design notes
-       (integration).
+     - ``make settings-check``. No relaxed option is used anywhere, and every bench uses the kit's
+       models unchanged. The first landing set ``selft=0`` on the sensor in the whole-macro
+       transients. Since the fix of V1 they run with the self-heating on (see V6).
    * - R18
      - moderate
      - A wall-clock limit fails on a small host whatever the design. The mode-low run read at the port

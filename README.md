@@ -15,7 +15,7 @@ angle-therm is a hard-macro die-temperature sensor for IHP SG13G2, placed once p
 
 ## Results
 
-The sensor core is drawn, and every figure below comes from the extracted core with the other blocks as schematics with estimated wire loads, except where the run says otherwise. The sign-off itself is `signoff run` on `signoff/angle_therm.toml` and `signoff/sensor_core.toml`, which CI runs whole; what is not met stands in `signoff/pending`.
+The sensor core is drawn, and every bench that contains it simulates its extraction. The other blocks are schematics with estimated wire loads. The sign-off itself is `signoff run` on `signoff/angle_therm.toml` and `signoff/sensor_core.toml`, which CI runs whole; what is not met stands in `signoff/pending`.
 
 | row | limit | result |
 |---|---|---|
@@ -56,7 +56,7 @@ The whole-macro transients are the costly part of CI. They use gear integration 
 | convert_d13 | ss_cold | 6616 | 111701 | 40.5 |
 | convert_d13 | ff_hot | 5904 | 97773 | 36.1 |
 
-The figures are from the same CI run, with eight runs side by side on 8 cores. No run stopped, and a diagnostic build of the simulator logged no failed Newton solve in a 60 us convert run at ss_cold with these settings, so every rejected time point is a truncation-error one. The offset runs took 4 to 7 minutes each, powerdown and the block benches less.
+The figures are from the same CI run, with eight runs side by side on 8 cores. No run stopped. A diagnostic build of the simulator logged no failed Newton solve in a scratch 60 us convert run at ss_cold with these settings, so the rejected time points there were truncation-error rejections. The offset runs took 4 to 7 minutes each.
 
 The convert and convert_d13 benches time out at 100 and 95 minutes, 1.9 and 2.3 times their slowest corner here. On a host that runs 1.5 times slower, as a shared host did in our scratch runs (75 CPU minutes for convert at ff_hot with 14 runs on 8 cores), convert at ss_cold needs about 80 minutes and still fits its time-out, and CI then takes about 90 minutes. signoff runs each bench at each corner on a core of its own, and the whole-macro runs take about 290 CPU minutes in all, the offset runs about 90 more, so CI needs at least 5 cores to stay inside its two hours. The plan's goal of 1000 iterations a cycle is not met and stands in `signoff/pending`.
 
