@@ -66,7 +66,15 @@ We also tried these, none of which reached the conversion: `itl4` 200 (stops ear
 
 `make settings-check` was run once, on the five-burst design before the select drivers were made to break after they make. Since the chosen settings are the tight ones, it runs each transient once and compares it with itself, and records the figures. At ff_hot it passed in both modes (66 and 98 decisions, integrator state -129.5 mV and -40.7 mV at the last strobe, DC dV13 39.295 mV and dV310 43.275 mV). At tt the D310 run passed (state 11.5 mV) and the D13 run stopped at 75.3 us, and at ss_cold the D310 run stopped at 64.8 us, so the check failed there.
 
-After the wire loads and the new gap cell, `make settings-check` was started once more (its command with two cores, the chosen settings still the tight ones). It was stopped after 33 minutes, before any of its transients had ended, to free the cores for a clean-clone CI run, so it gave no figure this time. No looser setting was taken up, so the check has nothing new to compare: the scratch runs above show the looser settings still failing solves at ss_cold.
+After the wire loads and the new gap cell, `make settings-check` was run once more (its command with `-j 3`, commit 7c7508c, 2026-12-23), with the chosen settings still the tight ones, since the scratch runs above show the looser settings still failing solves at ss_cold. Every transient ran to its end at the three corners in both modes, where the first landing's check had stopped at tt (D13) and ss_cold (D310). A first start of the same check, beside the scratch runs, had been stopped before any transient ended to free cores for the CI run.
+
+| corner | D310 decisions, state at the last strobe | D13 decisions, state | DC dV13, dV310 (mV) | result |
+|---|---|---|---|---|
+| tt | 66, 4.25 mV | 98, -109.12 mV | 28.928, 31.834 | passed |
+| ss_cold | 66, -213.10 mV | 98, -152.11 mV | 22.387, 24.661 | passed |
+| ff_hot | 66, -154.30 mV | 98, -40.40 mV | 39.272, 43.195 | passed |
+
+With identical settings each side of the comparison is the same run, so the check shows only that these decks finish.
 
 The tight settings cost the iterations that the plan's goal of 1000 a cycle does not allow, so that goal stands open in the pending list with its measured figure.
 
