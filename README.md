@@ -15,29 +15,29 @@ angle-therm is a hard-macro die-temperature sensor for IHP SG13G2, placed once p
 
 ## Results
 
-The sensor core is drawn, and every bench that contains it simulates its extraction. The other blocks are schematics with estimated wire loads. The sign-off itself is `signoff run` on `signoff/angle_therm.toml` and `signoff/sensor_core.toml`, which CI runs whole; what is not met stands in `signoff/pending`.
+The sensor core is drawn, and every bench that contains it simulates its extraction. The other blocks are schematics with estimated wire loads. "Macro" in the last column means the whole analog top with the logic in d_cosim. The sign-off itself is `signoff run` on `signoff/angle_therm.toml` and `signoff/sensor_core.toml`, which CI runs whole; what is not met stands in `signoff/pending`.
 
-| row | limit | result |
-|---|---|---|
-| temp_error | 1.5 C (stretch 0.5 C) | 0.240 C, worst of 30 samples at each corner and supply |
-| series_resistance | 0.3 C (stretch 0.1 C) | 0.0097 C, worst of the same 180 runs |
-| leakage into `force` at 125 C (design review R6) | 150 pA | 77.1 to 107.6 pA |
-| wake | 20 us | 5.43 us worst (tt), 5.21 us at ss_cold, 4.92 us at ff_hot |
-| awake_current (project row) | at least 5 uA | 39.5 to 76.1 uA |
-| powerdown_current | 200 nA | 22.5 nA at ff_hot |
-| ota_phase_margin | 60 deg | 89.1 deg worst (ff_hot) |
-| cmfb_phase_margin | 60 deg | 72.3 deg worst (ff_hot) |
-| ota_dc_gain (project row) | 80 dB | 93.1 dB worst |
-| logic_reset | 0 unknown outputs | 0 |
-| count_typical | 1 count | 0.505 count at tt: 82 against an ideal 81.495 from dV310 = 31.834 mV |
-| count | 1 count | 0.131 at ss_cold (63 against 63.131), 0.420 at ff_hot (111 against 110.580) |
-| active_current | 100 uA | 56.8 uA at tt, averaged over the 256 converting cycles |
-| count_d13 (project row) | 1 count | 0.028 (tt), 0.345 (ss_cold), 0.268 (ff_hot) |
-| stuck_mode_margin (project row) | 2 counts | 3.720 (tt), 2.911 (ss_cold), 5.022 (ff_hot) |
-| converter_offset (project row) | 30 uV | 0.21 to 6.73 uV at the three corners and both supplies |
-| converter_offset_mismatch (project row) | 30 uV | 70 to 122 uV at 2.97 V and 65 to 148 uV at 3.63 V over five samples at tt (pending) |
-| comparator_threshold (project row) | 10 mV | 5.25 mV worst of 30 samples at tt |
-| iterations_per_cycle (goal, plan) | 1000 | 5855 to 6556 (pending) |
+| row | limit | result | source and bench |
+|---|---|---|---|
+| temp_error | 1.5 C (stretch 0.5 C) | 0.240 C, worst of 30 samples at each corner and supply | extracted core, trim |
+| series_resistance | 0.3 C (stretch 0.1 C) | 0.0097 C, worst of the same 180 runs | extracted core, trim |
+| leakage into `force` at 125 C (design review R6) | 150 pA | 77.1 to 107.6 pA | extracted core, trim |
+| wake | 20 us | 5.43 us worst (tt), 5.21 us at ss_cold, 4.92 us at ff_hot | macro, extracted core |
+| awake_current (project row) | at least 5 uA | 39.5 to 76.1 uA | macro, extracted core |
+| powerdown_current | 200 nA | 22.5 nA at ff_hot | macro, extracted core |
+| ota_phase_margin | 60 deg | 89.1 deg worst (ff_hot) | schematic, loop |
+| cmfb_phase_margin | 60 deg | 72.3 deg worst (ff_hot) | schematic, loop |
+| ota_dc_gain (project row) | 80 dB | 93.1 dB worst | schematic, loop |
+| logic_reset | 0 unknown outputs | 0 | RTL in Icarus, reset |
+| count_typical | 1 count | 0.505 count at tt: 82 against an ideal 81.495 from dV310 = 31.834 mV | macro, extracted core, convert |
+| count | 1 count | 0.131 at ss_cold (63 against 63.131), 0.420 at ff_hot (111 against 110.580) | macro, extracted core, convert |
+| active_current | 100 uA | 56.8 uA at tt, averaged over the 256 converting cycles | macro, extracted core, convert |
+| count_d13 (project row) | 1 count | 0.028 (tt), 0.345 (ss_cold), 0.268 (ff_hot) | macro, extracted core, convert_d13 |
+| stuck_mode_margin (project row) | 2 counts | 3.720 (tt), 2.911 (ss_cold), 5.022 (ff_hot) | macro, extracted core, convert_d13 |
+| converter_offset (project row) | 30 uV | 0.21 to 6.73 uV at the three corners and both supplies | macro, extracted core, offset |
+| converter_offset_mismatch (project row) | 30 uV | 70 to 122 uV at 2.97 V and 65 to 148 uV at 3.63 V over five samples at tt (pending) | macro, extracted core, offset |
+| comparator_threshold (project row) | 10 mV | 5.25 mV worst of 30 samples at tt | schematic, comparator_decision |
+| iterations_per_cycle (goal, plan) | 1000 | 5855 to 6556 (pending) | macro, extracted core, convert |
 
 Every figure is from one whole `.ci/run` of commit 5f4da26 on a clean clone with an empty HOME, on 2026-12-23, on 8 cores. It took 58.5 minutes and ended with SIGNOFF OPEN for the macro, every failing item on the pending list, and SIGNOFF PASS for the drawn core. The drawn core's own run gave the same temp_error (0.240 C) and DRC, LVS and extraction clean, with 343 fF of extracted wiring on 7848 um2.
 

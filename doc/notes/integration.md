@@ -10,6 +10,7 @@ The analog top `therm_analog` joins the blocks, and the benches run it with the 
 - Force and sense were first one net. The sense route now meets the force route only at the npn (about 28 Ohm each, drawn as the kit's rsil), which is what the layout will have and keeps the force route's drop out of the sampled voltage.
 
 - The reset test in Icarus found `aclk` unknown while EN was low and CLK was unknown, because nothing cleared the clock-gate latch. EN now clears the latch, so `aclk` holds its idle level in power-down whatever CLK does.
+- From a checkout whose path holds capitals, ngspice lowered the case of the compiled logic's path in `sim_args`, d_cosim loaded nothing and the transient ran an hour without logic. The command benches now copy the logic into their run folder under a lower-case name, name it relative to that folder, and run the bridge alone for a second first, so a logic that did not load stops the bench at once.
 - With the analog clock stopped, the phases rested in phi2 with Ci in the loop. The sensor's start-up step (0 to 0.7 V on Cs) then drove the integrator to its rails, and when the clock started the summing nodes sat 0.7 V from `vcm` and the Ci plates 0.5 V from them. The first closing of ci kicked the sense node, and looser simulator settings stopped there. The idle logic now holds `aclk` and `clear` high, so the integrator rests in autozero with Ci shorted.
 
 ## Cost of the whole-macro transient

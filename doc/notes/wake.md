@@ -9,6 +9,9 @@ The whole macro (`analog/therm_analog.sp`) is started from power-down in two ben
 | `settle_us` | time from the EN edge until both the VDDA current and the sensor current stay within 1% of their final values (sensor current read as V(sensor) within kT/q ln 1.01) |
 | `ivdda_na` | VDDA current averaged from 20 us after EN falls to the end of the run (70.2 to 92 us) |
 | `ivdda_active_ua` | VDDA current averaged over 40 to 50 us while converting |
+| `awake_current_ua` | VDDA current at the end of the wake run |
+
+With the bias's start-up device removed (the planted fault `bias_no_startup`), the multiplier stays in its zero state and both currents settle onto leakage, so `settle_us` still met its limit at ff_hot and failed elsewhere only because sub-nA leakage was still drifting at 42 us. The wake bench therefore prints `awake_current_ua`, held to at least 5 uA by a row of its own: 39.5 to 76.1 uA in the CI run of 2026-12-23, 0 to 0.023 uA with the fault.
 
 ## Results
 
