@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 COSIM  := build/rtl/therm_cosim_512.vvp build/rtl/therm_cosim_128.vvp build/rtl/therm_cosim_64.vvp
 RTL    := rtl/therm_ctrl.sv rtl/curvature.svh
 
-.PHONY: all rtl test convert convert-d13 settings-check crossings signoff curvature layout clean
+.PHONY: all rtl test convert convert-d13 settings-check crossings signoff curvature model-parameters area layout clean
 
 all: rtl
 
@@ -50,6 +50,16 @@ build/layout/sensor_core.gds: layout/sensor_core.py
 
 doc/sensor_core_layout.png: build/layout/sensor_core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+# Regenerates the model's typical-corner parameters, which the logic's testbench uses, from DC and
+# wake runs of the extracted core and the schematics.
+model-parameters: layout
+	signoff sim benches/model.toml model --corner tt --out build/model-parameters
+	cp build/model-parameters/spec/model/tt/therm_analog_params.svh model/therm_analog_tt.svh
+
+# Device area of each analog block, the basis of the macro's area estimate in the datasheet.
+area:
+	tclsh scripts/area.tcl
 
 # Regenerates rtl/curvature.svh from typical-corner DC runs.
 curvature:
