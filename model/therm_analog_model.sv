@@ -36,20 +36,19 @@ module therm_analog_model #(
   localparam real BOLTZMANN_Q = 1.380649e-23 / 1.602176634e-19;
 
   // SENSOR
+  // Continuous assignments, so the delta-VBEs hold from time zero on.
   real kelvin, offset, emission, current_1, current_3, current_10, resistance;
   real dv13, dv310;
 
-  always @* begin
-    kelvin     = temp_c + 273.15;
-    offset     = kelvin - T_REF;
-    emission   = EMISSION * (1.0 + offset * (EMISSION_TC1 + offset * (EMISSION_TC2 + offset * EMISSION_TC3)));
-    current_1  = UNIT_CURRENT * (1.0 + offset * (UNIT_CURRENT_TC1 + offset * UNIT_CURRENT_TC2));
-    current_3  = RATIO_13 * current_1;
-    current_10 = RATIO_310 * current_3;
-    resistance = R_INTERNAL * (1.0 + offset * (R_INTERNAL_TC1 + offset * R_INTERNAL_TC2)) + series_ohm;
-    dv13       = emission * BOLTZMANN_Q * kelvin * $ln(RATIO_13) + (current_3 - current_1) * resistance;
-    dv310      = emission * BOLTZMANN_Q * kelvin * $ln(RATIO_310) + (current_10 - current_3) * resistance;
-  end
+  assign kelvin     = temp_c + 273.15;
+  assign offset     = kelvin - T_REF;
+  assign emission   = EMISSION * (1.0 + offset * (EMISSION_TC1 + offset * (EMISSION_TC2 + offset * EMISSION_TC3)));
+  assign current_1  = UNIT_CURRENT * (1.0 + offset * (UNIT_CURRENT_TC1 + offset * UNIT_CURRENT_TC2));
+  assign current_3  = RATIO_13 * current_1;
+  assign current_10 = RATIO_310 * current_3;
+  assign resistance = R_INTERNAL * (1.0 + offset * (R_INTERNAL_TC1 + offset * R_INTERNAL_TC2)) + series_ohm;
+  assign dv13       = emission * BOLTZMANN_Q * kelvin * $ln(RATIO_13) + (current_3 - current_1) * resistance;
+  assign dv310      = emission * BOLTZMANN_Q * kelvin * $ln(RATIO_310) + (current_10 - current_3) * resistance;
 
   // WAKE
   // The currents are valid WAKE_US after en_a rises. A cycle converted before then counts in
