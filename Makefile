@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 COSIM  := build/rtl/therm_cosim_512.vvp build/rtl/therm_cosim_128.vvp build/rtl/therm_cosim_64.vvp
 RTL    := rtl/therm_ctrl.sv rtl/curvature.svh
 
-.PHONY: all rtl test convert convert-d13 settings-check crossings signoff curvature model-parameters area layout clean
+.PHONY: all rtl test convert convert-d13 settings-check crossings signoff curvature model-parameters area plots layout clean
 
 all: rtl
 
@@ -56,6 +56,14 @@ doc/sensor_core_layout.png: build/layout/sensor_core.gds layout/picture.py
 model-parameters: layout
 	signoff sim benches/model.toml model --corner tt --out build/model-parameters
 	cp build/model-parameters/spec/model/tt/therm_analog_params.svh model/therm_analog_tt.svh
+
+# The datasheet's plots, from the trim bench with its mismatch samples at every corner and the
+# wake bench at the typical corner. Needs gnuplot with the pngcairo terminal.
+plots: layout
+	signoff sim $(CONFIG) trim --out build/plots/trim -j 2
+	signoff sim $(CONFIG) wake --corner tt --out build/plots/wake
+	tclsh scripts/plots/error_vs_temperature.tcl build/plots/trim/spec/trim doc/error_vs_temperature.png
+	tclsh scripts/plots/wake.tcl build/plots/wake/spec/wake/tt doc/wake.png
 
 # Device area of each analog block, the basis of the macro's area estimate in the datasheet.
 area:

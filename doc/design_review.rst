@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working from the
 requirements and the plan alone. Each finding below is a failing case they worked through by hand.
 The plan now carries every fix, and no requirement was eased. The last column names the test or
-run that covers the finding in this project, or the part that will cover it where that part is not
-built yet.
+run that covers the finding in this project.
 
 A second reading of the plan and the specification added cases C1 to C4. They were found by
 reading, not by simulation. R12 to R14 came from the first cut's run time and from runs of an
@@ -52,8 +51,10 @@ inverter chain on the kit, and R15 to R19 from a reading of the revised plan.
      - D310 then D13 in turn reads 1.456 T13 - 0.456 T310, so a 20 C step between the windows reads
        9 C beyond the die's range.
      - Symmetric order D310/2, D13, D310/2. A linear ramp cancels.
-     - Logic sequence test (order and window lengths). The ramp through the model is not built yet
-       and will be run by the logic bench around the model.
+     - Logic sequence test (order and window lengths), and the ``logic`` bench around the model
+       (``ramp_reads_midpoint``): a 10 to 50 C ramp through one full conversion reads 62.5 mC from
+       its 30 C midpoint. The bench also prints what a 20 C step leaves: 0.50 of the step in the
+       middle of D13, 1.23 at its start.
    * - R5
      - serious
      - Unit-cell mismatch drifts with gm/I over temperature. At 0.25% a cell the worst of 30 samples
@@ -95,7 +96,10 @@ inverter chain on the kit, and R15 to R19 from a reading of the revised plan.
      - READY high throughout lets firmware in another clock domain read half-updated bits. 0x0FFF to
        0x1000 can read as 0x1FFF, a 64 C die read as 128 C.
      - READY low around each update, with a read rule in the datasheet.
-     - Logic sequence test (READY low around the update). See also C4.
+     - Logic sequence test (READY low around the update), and the ``logic`` bench
+       (``reader_never_torn``): readers in their own clock domain, with at least 16 bits of
+       TEMP_CODE changing at each update, took 683 words in 823 trials and none torn. See also C4
+       and R19.
    * - C1
      - serious
      - No transistor run makes the 1-to-3 uA conversion, so a ``mode`` stuck at 1 passes every row.
@@ -124,7 +128,8 @@ inverter chain on the kit, and R15 to R19 from a reading of the revised plan.
        sides of an update and take a torn word.
      - READY is low for ``READY_GUARD`` cycles (4 by default) before and after each update. The
        read rule is revised by R19.
-     - Logic sequence test (READY low for the guard on both sides)
+     - Logic sequence test (READY low for the guard on both sides), and the ``logic`` bench
+       (``ready_guard``), which checks READY against the guard on every one of its 2.4 million cycles
    * - R12
      - serious (CI)
      - The first cut's 288-cycle whole-macro transient took about 1700 time points a cycle with gear
@@ -190,7 +195,10 @@ inverter chain on the kit, and R15 to R19 from a reading of the revised plan.
      - moderate
      - READY low for 8 cycles with reads under 8 us apart has no margin at 1.01 MHz.
      - Reads under 6 us apart, with the clock tolerance and the reader's synchroniser stated.
-     - Logic sequence test (``read_rule_6us``), README read rule
+     - Logic sequence test (``read_rule_6us``), the ``logic`` bench (``reader_never_torn``) with
+       CLK at 1.1 MHz and each READY read through a synchroniser delay of 0 to 1 us: 43 of the 823
+       trials had an update between their READY reads and all were refused. Readers that break the
+       rule (9 us between the READY reads) took 22 torn words in the same run. Datasheet read rule
 
 Review of the first landing
 ---------------------------
@@ -263,3 +271,30 @@ for diagnosis only. V1 to V7 are its findings.
        logic's ports before the transient starts, and any d_cosim port mismatch in a log fails.
      - ``tests/cosim_path.test`` (a run folder and a project root with capitals, a damaged and a
        missing logic file)
+
+Rows of the model and the logic
+-------------------------------
+
+The specification's rows on the model and the logic were not review findings, but each is named
+here with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Row
+     - What is checked
+     - Covered by
+   * - ``model_agreement``
+     - The model's 256-cycle count against the transistor count at each corner, with the model
+       fitted to the same corner's DC and wake runs.
+     - ``convert`` bench (``model_error``) at every corner
+   * - ``logic_bench``, ``logic_bench_checks``
+     - Full 16384-cycle conversions from -40 to 125 C with 0 and 100 Ohm, the trim procedure, the
+       ramp (R4), READY and the read rule (R11, C4, R19), EN dropped mid-conversion, another trim
+       word.
+     - ``logic`` bench, and the planted weight fault, which it must catch
+   * - ``logic_slack_slow``, ``logic_slack_fast``, ``logic_routing``
+     - The logic through the stock OpenROAD flow, timed at the slow and fast corners with 5%
+       derate.
+     - ``flow`` bench
