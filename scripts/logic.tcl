@@ -1,4 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts lib measure.tcl]
 source [file join $root scripts lib logic_log.tcl]
 
 # LOGIC BENCH
@@ -48,14 +49,9 @@ proc main {root} {
     puts "checks = [dict get $result checks]"
 }
 
+# A log's text, or nothing when the tool wrote none.
 proc read_text {path} {
-    if {![file exists $path]} {
-        return ""
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [expr {[file exists $path] ? [measure::read_text $path] : ""}]
 }
 
 if {[catch {main $root} message]} {

@@ -1,3 +1,4 @@
+source [file join [file dirname [info script]] measure.tcl]
 namespace eval logic_log {
     namespace export *
 }
@@ -71,11 +72,5 @@ proc logic_log::parse {text} {
 }
 
 proc logic_log::read_log {path} {
-    if {![file exists $path]} {
-        error "no log at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return [logic_log::parse $text]
+    return [logic_log::parse [measure::read_text $path]]
 }

@@ -4,6 +4,7 @@
 #   dV310 = n(T) kT/q ln(r310) + (I10 - I3) (R_int + R)
 # with the three currents read in the same runs. At each temperature the two equations give n and
 # R_int; n, I1 and R_int are then fitted as polynomials in T - T_ref, of degrees 3, 2 and 2.
+source [file join [file dirname [info script]] trim_math.tcl]
 namespace eval model_fit {
     variable boltzmann_q [expr {1.380649e-23 / 1.602176634e-19}]
     variable t_ref 298.15
@@ -73,40 +74,13 @@ proc model_fit::states {} {
     return {1 {0 0} 3 {1 0} 10 {1 1}}
 }
 
-# A wrdata table with a header line and rows of temperature, voltage and current.
-proc model_fit::read_table {path} {
-    if {![file exists $path]} {
-        error "missing simulation output $path"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] "\n"]
-    close $handle
-    if {[llength $lines] < 2} {
-        error "no data in $path"
-    }
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3} {
-            error "garbled line in $path: '$line'"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field]} {
-                error "garbled value in $path: '$field'"
-            }
-        }
-        lappend rows $fields
-    }
-    return $rows
-}
-
 # Points of the fit, one a temperature: {celsius dv13 dv310 i1 i3 i10 dv13_r dv310_r}, from the six
 # tables of a run folder. The tables must share their temperatures.
 proc model_fit::points {dir} {
     variable test_ohm
     foreach ohm [list 0 $test_ohm] {
         foreach {state selects} [model_fit::states] {
-            set table($ohm,$state) [model_fit::read_table [file join $dir fit_${ohm}_$state.dat]]
+            set table($ohm,$state) [trim_math::read_table [file join $dir fit_${ohm}_$state.dat] 2]
         }
     }
     set points {}

@@ -124,3 +124,35 @@ proc plot_data::settle_marker {path rows} {
     }
     return $settle
 }
+
+# Text files of the plot scripts, in UTF-8 for the degree signs.
+proc plot_data::write_file {path text} {
+    set handle [open $path w]
+    fconfigure $handle -encoding utf-8
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# The folder and the picture named on a plot script's command line, both normalised.
+proc plot_data::arguments {arguments usage} {
+    if {[llength $arguments] != 2} {
+        error "usage: $usage"
+    }
+    lassign $arguments folder output
+    set folder [file normalize $folder]
+    if {![file isdirectory $folder]} {
+        error "no folder $folder"
+    }
+    return [list $folder [file normalize $output]]
+}
+
+# Runs gnuplot on a written script; a picture that is not written fails.
+proc plot_data::draw {plot output} {
+    file delete -force $output
+    if {[catch {exec gnuplot $plot 2>@1} message]} {
+        error "gnuplot failed: $message"
+    }
+    if {![file exists $output] || [file size $output] == 0} {
+        error "gnuplot wrote no picture at $output"
+    }
+}

@@ -1,23 +1,8 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root scripts lib plot_data.tcl]
 
-proc write_file {path text} {
-    set handle [open $path w]
-    fconfigure $handle -encoding utf-8
-    puts -nonewline $handle $text
-    close $handle
-}
-
 proc main {root arguments} {
-    if {[llength $arguments] != 2} {
-        error "usage: tclsh scripts/plots/wake.tcl RUN_DIR OUTPUT.png (RUN_DIR is the wake bench's run folder of one corner)"
-    }
-    lassign $arguments run_dir output
-    set run_dir [file normalize $run_dir]
-    set output [file normalize $output]
-    if {![file isdirectory $run_dir]} {
-        error "no run folder $run_dir"
-    }
+    lassign [plot_data::arguments $arguments {tclsh scripts/plots/wake.tcl RUN_DIR OUTPUT.png (RUN_DIR is the wake bench's run folder of one corner)}] run_dir output
     set corner [file tail $run_dir]
 
     # TRACES AND MARKER
@@ -33,7 +18,7 @@ proc main {root arguments} {
     foreach row $rows {
         append text [format "%.5f %.5f %.6f\n" {*}$row]
     }
-    write_file $data $text
+    plot_data::write_file $data $text
 
     # PLOT
     # The marker is drawn as a vertical arrow in both panels, and its label in the upper one alone.
@@ -64,14 +49,8 @@ plot '$data' using 1:3 with lines lw 1.2 lc rgb '#2a9d3a'
 unset multiplot
 "
     set plot [file join $work wake.gp]
-    write_file $plot $script
-    file delete -force $output
-    if {[catch {exec gnuplot $plot 2>@1} message]} {
-        error "gnuplot failed: $message"
-    }
-    if {![file exists $output] || [file size $output] == 0} {
-        error "gnuplot wrote no picture at $output"
-    }
+    plot_data::write_file $plot $script
+    plot_data::draw $plot $output
     puts "settle_us = [format %.3f $settle] at $corner"
     puts "wrote $output ([file size $output] bytes)"
 }
