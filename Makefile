@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 COSIM  := build/rtl/therm_cosim_512.vvp build/rtl/therm_cosim_128.vvp build/rtl/therm_cosim_64.vvp
 RTL    := rtl/therm_ctrl.sv rtl/curvature.svh
 
-.PHONY: all rtl test convert convert-d13 settings-check crossings signoff curvature model-parameters area plots layout clean
+.PHONY: all rtl test convert convert-d13 settings-check crossings signoff curvature model-parameters area plots flow layout clean
 
 all: rtl
 
@@ -56,6 +56,11 @@ doc/sensor_core_layout.png: build/layout/sensor_core.gds layout/picture.py
 model-parameters: layout
 	signoff sim benches/model.toml model --corner tt --out build/model-parameters
 	cp build/model-parameters/spec/model/tt/therm_analog_params.svh model/therm_analog_tt.svh
+
+# The logic through the stock OpenROAD flow, with its timing, routing and LVS figures (about 13
+# minutes on 2 cores).
+flow:
+	tclsh scripts/flow.tcl
 
 # The datasheet's plots, from the trim bench with its mismatch samples at every corner and the
 # wake bench at the typical corner. Needs gnuplot with the pngcairo terminal.

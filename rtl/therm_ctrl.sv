@@ -42,7 +42,9 @@ module therm_ctrl #(
   // nothing is converted earlier in the wait. An idle aclk is held high, so the integrator rests in
   // autozero with Ci cleared (clear is high until the conversion starts). Resting in phi2 let the
   // sensor's start-up step saturate the integrator. The gate latch is cleared by EN, so aclk stays
-  // high in power-down whatever clk does.
+  // high in power-down whatever clk does. aclk follows the latch while clk is low, so the latch is
+  // open while clk is high and holds through the low phase, and no change of clock_request can
+  // reach aclk mid-cycle.
   logic enabled;
   logic clock_request;
   logic clock_on;
@@ -51,7 +53,7 @@ module therm_ctrl #(
   assign clock_request = enabled && (run || wait_count >= 6'(WAIT_CYCLES - CLOCK_LEAD));
   always_latch
     if (!en) clock_on = 1'b0;
-    else if (!clk) clock_on = clock_request;
+    else if (clk) clock_on = clock_request;
   assign aclk = clk | !clock_on;
 
   // DECISION SAMPLE
