@@ -38,13 +38,13 @@ The sensor core is drawn, and every bench that contains it simulates its extract
 | converter_offset_mismatch (project row) | 30 uV | 70 to 122 uV at 2.97 V and 65 to 148 uV at 3.63 V over five samples at tt (pending) | macro, extracted core, offset |
 | comparator_threshold (project row) | 10 mV | 5.25 mV worst of 30 samples at tt | schematic, comparator_decision |
 | iterations_per_cycle (goal, plan) | 1000 | 5855 to 6556 (pending) | macro, extracted core, convert |
-| model_agreement | 1 count | 0 at each corner: 82 (tt), 63 (ss_cold), 111 (ff_hot) on the model against the transistor counts above, in scratch runs of the model bench | model and macro, convert |
+| model_agreement | 1 count | 0 at each corner: the model counts 82 (tt), 63 (ss_cold) and 111 (ff_hot), as the transistors do | model and macro, convert |
 | logic_bench, logic_bench_checks | 0 failures, at least 1 check | 0 failures of 59 checks | RTL and model in Icarus, logic |
 | logic_slack_slow, logic_slack_fast | 0 ns | 0 ns at both corners, where the clock-gate latch borrows about 1 ns of its 500 ns; hold 0.330 ns (slow) and 0.110 ns (fast) | routed logic, flow |
 | logic_routing | 0 violations | 0 | routed logic, flow |
 | logic_lvs (project row) | 0 mismatches | 0, Magic extraction against the routed netlist | routed logic, flow |
 
-Every figure is from one whole `.ci/run` of commit 5f4da26 on a clean clone with an empty HOME, on 2026-12-23, on 8 cores. It took 58.5 minutes and ended with SIGNOFF OPEN for the macro, every failing item on the pending list, and SIGNOFF PASS for the drawn core. The drawn core's own run gave the same temp_error (0.240 C) and DRC, LVS and extraction clean, with 343 fF of extracted wiring on 7848 um2.
+Every figure is from one whole `.ci/run` of commit cc7e9a1 on a clean clone with an empty HOME, on 2026-12-23, on 8 cores. It took 70.6 minutes (4234 s) and ended with SIGNOFF OPEN for the macro, every failing item on the pending list, and SIGNOFF PASS for the drawn core. The three planted faults of the macro were caught: the bias without its start-up by awake_current, the logic's weight 3 by the logic bench (42 failed checks), and the missing C unit cell by series_resistance (0.446 to 0.665 C). The drawn core's own run gave the same temp_error (0.240 C) and DRC, LVS and extraction clean, with 343 fF of extracted wiring on 7848 um2.
 
 The transient benches start from zero with the supplies ramping, because the whole macro has no DC operating point that ngspice finds. Every bench uses the kit's models unchanged, the npn13G2's self-heating included. `signoff/pending` lists every open item with its reason. The datasheet (`doc/datasheet.md`) gives the electrical characteristics, the trim procedure, the read rule and the area.
 
@@ -54,16 +54,16 @@ The whole-macro transients are the costly part of CI. They use gear integration 
 
 | bench | corner | iterations a clocked cycle | rejected time points | CPU minutes (rusage analysis time) |
 |---|---|---|---|---|
-| convert | tt | 6326 | 144708 | 50.5 |
-| convert | ss_cold | 6556 | 147371 | 53.1 |
-| convert | ff_hot | 5855 | 128514 | 46.6 |
-| convert_d13 | tt | 6397 | 110810 | 39.4 |
-| convert_d13 | ss_cold | 6616 | 111701 | 40.5 |
-| convert_d13 | ff_hot | 5904 | 97773 | 36.1 |
+| convert | tt | 6326 | 144708 | 53.9 |
+| convert | ss_cold | 6556 | 147371 | 55.2 |
+| convert | ff_hot | 5855 | 128514 | 50.7 |
+| convert_d13 | tt | 6397 | 110810 | 42.4 |
+| convert_d13 | ss_cold | 6616 | 111701 | 44.6 |
+| convert_d13 | ff_hot | 5904 | 97773 | 40.0 |
 
-The figures are from the same CI run, with eight runs side by side on 8 cores. No run stopped. A diagnostic build of the simulator logged no failed Newton solve in a scratch 60 us convert run at ss_cold with these settings, so the rejected time points there were truncation-error rejections. The offset runs took 4 to 7 minutes each.
+The figures are from the same CI run, with eight runs side by side on 8 cores, beside the logic's flow on two more threads. The iterations and time points equal those of the previous clean-clone run (commit 5f4da26), whose CPU minutes were 5 to 10% lower with fewer runs beside them. No run stopped. A diagnostic build of the simulator logged no failed Newton solve in a scratch 60 us convert run at ss_cold with these settings, so the rejected time points there were truncation-error rejections. The offset runs took 4 to 7 minutes each.
 
-The convert and convert_d13 benches time out at 100 and 95 minutes, 1.9 and 2.3 times their slowest corner here. On a host that runs 1.5 times slower, as a shared host did in our scratch runs (75 CPU minutes for convert at ff_hot with 14 runs on 8 cores), convert at ss_cold needs about 80 minutes and still fits its time-out, and CI then takes about 90 minutes. signoff runs each bench at each corner on a core of its own, and the whole-macro runs take about 290 CPU minutes in all, the offset runs about 90 more, so CI needs at least 5 cores to stay inside its two hours. The plan's goal of 1000 iterations a cycle is not met and stands in `signoff/pending`.
+The convert and convert_d13 benches time out at 100 and 95 minutes, 1.8 and 2.1 times their slowest corner here. The flow bench took about 13 minutes on 2 cores, the logic bench under a minute, and the fault runs 7.4 minutes. On a host that runs 1.5 times slower, as a shared host did in our scratch runs (75 CPU minutes for convert at ff_hot with 14 runs on 8 cores), convert at ss_cold needs about 80 minutes and still fits its time-out, and CI then takes about 90 minutes. signoff runs each bench at each corner on a core of its own, and the whole-macro runs take about 290 CPU minutes in all, the offset runs about 90 more, so CI needs at least 5 cores to stay inside its two hours. The plan's goal of 1000 iterations a cycle is not met and stands in `signoff/pending`.
 
 ## Set-up
 

@@ -79,7 +79,7 @@ TRIM is read at each update, so a new word shows from the next result on. The lo
 
 ## Electrical characteristics
 
-Each figure names its source: the whole macro on transistors with the extracted sensor core and the other blocks as schematics with estimated wire loads ("macro"), the extracted core alone ("extracted core"), a block schematic ("schematic"), or the real-number model. Unless a line says otherwise, each figure is from the whole `.ci/run` of commit 5f4da26 on a clean clone, on 2026-12-23. Min and max span the three corners, and the two supplies where the row holds at both. Typ is tt at 3.3 V.
+Each figure names its source: the whole macro on transistors with the extracted sensor core and the other blocks as schematics with estimated wire loads ("macro"), the extracted core alone ("extracted core"), a block schematic ("schematic"), or the real-number model. Unless a line says otherwise, each figure is from the whole `.ci/run` of commit cc7e9a1 on a clean clone, on 2026-12-23. Min and max span the three corners, and the two supplies where the row holds at both. Typ is tt at 3.3 V.
 
 | parameter | conditions | min | typ | max | unit | source and bench |
 |---|---|---|---|---|---|---|
@@ -114,7 +114,7 @@ The real-number model (`model/therm_analog_model.sv`) takes its parameters from 
 | parameter | conditions | value | unit | source and bench |
 |---|---|---|---|---|
 | model count against the transistor count | 256-cycle D310 count at each corner | 0 | count | model and macro, convert (CI) |
-| model's fit to the DC delta-VBEs | -40 to 125 C, 0 and 100 Ohm, each corner | 1.9 to 2.3 | uV | model, scratch runs of the model bench |
+| model's fit to the DC delta-VBEs | -40 to 125 C, 0 and 100 Ohm, each corner | 1.9 to 2.3 | uV | model, convert |
 | reading error of full conversions after the trim procedure | -40 to 125 C every 15 C, 0 and 100 Ohm, tt parameters | 0.125 | C | model, logic (budget 0.459 C) |
 | resolution of a full conversion | one count of C at 25 C | 12.5 | mC | model, logic |
 | TEMP_CODE LSB | | 15.6 | mC | logic |
@@ -124,7 +124,7 @@ The resolution of a full conversion is one count of C, 12.5 mC at 25 C, finer th
 
 ## Logic
 
-The control logic `therm_ctrl` is synthesised, placed and routed by the kit's stock OpenROAD flow on sg13g2_stdcell (`flow/`, `make flow`), and timed on the routed netlist with its extracted parasitics, one corner at a time, with a 5% derate on every cell and net delay. The figures are from a run of the flow bench in this state of the design outside CI (`signoff sim signoff/angle_therm.toml flow`).
+The control logic `therm_ctrl` is synthesised, placed and routed by the kit's stock OpenROAD flow on sg13g2_stdcell (`flow/`, `make flow`), and timed on the routed netlist with its extracted parasitics, one corner at a time, with a 5% derate on every cell and net delay. The figures are from the flow bench in the same CI run.
 
 | figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|

@@ -33,8 +33,8 @@ Fit figures from scratch runs of the model bench in this state of the design (`s
 
 The residual is the worst difference between the model's delta-VBEs and the DC runs over every temperature, with and without the 100 Ohm resistor. 2 uV is about 0.03 C in the reading. The ratios are exact to five digits because the fit runs without mismatch.
 
-With these parameters the model's 256-cycle count equalled the transistor count of the last clean-clone CI run at each corner (82 at tt, 63 at ss_cold, 111 at ff_hot), and its D13 count over 128 cycles was 37, 29 and 50, against ideals of 37.05, 28.67 and 50.27 from the transistors' DC dV13. The count of a first-order loop started from a clear is fixed by the ideal alone except near a boundary, so the model agrees wherever its delta-VBE is right to a small fraction of a count.
+In the clean-clone CI run of commit cc7e9a1 the convert bench's own fits gave the same residuals and wake times, and the model counted 82 at tt, 63 at ss_cold and 111 at ff_hot, as the transistors did (`model_error` 0 at every corner). The convert_d13 bench, which prints its model count without a row, read 37, 29 and 50 on the model and on the transistors alike. The count of a first-order loop started from a clear is fixed by the ideal alone except near a boundary, so the model agrees wherever its delta-VBE is right to a small fraction of a count.
 
 ## Planted fault
 
-`tests/faults/c_unit_missing.patch` draws and netlists six C cells instead of seven, so the currents are 1, 3 and 9 uA. In a scratch run of the model bench on a patched copy at tt, RATIO_310 read 3.0000 instead of 3.3333, and in scratch trim runs of the same copy (two samples at each corner and supply) the 100 Ohm shift read 0.57 to 0.64 C against the specification's 0.3 C. CI plants it and requires the series-resistance row to fail.
+`tests/faults/c_unit_missing.patch` draws and netlists six C cells instead of seven, so the currents are 1, 3 and 9 uA. In a scratch run of the model bench on a patched copy at tt, RATIO_310 read 3.0000 instead of 3.3333, and in scratch trim runs of the same copy (two samples at each corner and supply) the 100 Ohm shift read 0.57 to 0.64 C against the specification's 0.3 C. CI plants it and requires the series-resistance row to fail. In the same CI run it read 0.446 to 0.665 C over the 180 runs.
