@@ -1,13 +1,11 @@
+source [file join [file dirname [info script]] measure.tcl]
 namespace eval flow_reports {}
 
 proc flow_reports::read_report {path what} {
     if {![file isfile $path]} {
         error "no $what at $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [measure::read_text $path]
 }
 
 proc flow_reports::number {text what path} {

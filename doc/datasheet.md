@@ -136,7 +136,7 @@ The control logic `therm_ctrl` is synthesised, placed and routed by the kit's st
 |---|---|
 | standard cells, without fill | 8125 |
 | standard-cell area | 83,847 um2 |
-| core area at 50% utilisation | about 178,000 um2 |
+| core area at 50% utilisation | 173,638 um2 |
 | routing and DRC violations | 0 |
 | LVS mismatches, Magic extraction of the GDS against the routed netlist | 0 |
 
@@ -156,7 +156,7 @@ The drawn sensor core is 76.05 um by 103.2 um, 7848 um2, the area figure of its 
 | phases, switch_drive, level shifters | 120 |
 | therm_analog, all analogue blocks | 5451 |
 
-The drawn core takes 4.16 times its device area. Applied to the whole analogue top that ratio gives about 22,700 um2, an upper estimate since the capacitor arrays, a third of the device area, pack more densely than the unit array. The logic adds about 178,000 um2 of core as placed by the flow, or 83,847 um2 of standard cells, so with its present multipliers it sets the macro's area.
+The drawn core takes 4.16 times its device area. Applied to the whole analogue top that ratio gives about 22,700 um2, an upper estimate since the capacitor arrays, a third of the device area, pack more densely than the unit array. The logic adds 173,638 um2 of core as placed by the flow, or 83,847 um2 of standard cells, so with its present multipliers it sets the macro's area.
 
 ## Not met
 
