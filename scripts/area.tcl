@@ -8,7 +8,7 @@ foreach path [lsort [glob [file join $root analog *.sp]]] {
     append text [read $handle] "\n"
     close $handle
 }
-set cells [area::subcircuits $text]
+set cells [trim_math::subcircuits $text]
 foreach block {sensor_core bias ota integrator comparator level_up level_down phases switch_drive therm_analog} {
     puts [format "%s_device_um2 = %.1f" $block [area::device_area $cells $block]]
 }

@@ -12,9 +12,7 @@ set vref   1.2
 # Fitted to this corner's DC and wake runs and run first, since it takes a minute and the
 # transistors take an hour.
 set run_dir [bench::env SIGNOFF_DIR]
-lassign [model_run::fit $root $run_dir] parameters wake_us residual
-model_run::write_parameters [file join $run_dir therm_analog_params.svh] $parameters $wake_us \
-    "scripts/convert.tcl from DC and wake runs at the [bench::env SIGNOFF_CORNER] corner"
+lassign [model_run::fit $root $run_dir "scripts/convert.tcl"] parameters wake_us residual
 set model_count [model_run::count $root $run_dir 512 [bench::env SIGNOFF_TEMP] 0]
 
 # TRANSISTORS

@@ -12,9 +12,7 @@ set vref   1.2
 # MODEL
 # The same D13 window on the model fitted at this corner; its agreement is printed, not gated.
 set run_dir [bench::env SIGNOFF_DIR]
-lassign [model_run::fit $root $run_dir] parameters wake_us residual
-model_run::write_parameters [file join $run_dir therm_analog_params.svh] $parameters $wake_us \
-    "scripts/convert_d13.tcl from DC and wake runs at the [bench::env SIGNOFF_CORNER] corner"
+lassign [model_run::fit $root $run_dir "scripts/convert_d13.tcl"] parameters wake_us residual
 set model_count [model_run::count $root $run_dir 128 [bench::env SIGNOFF_TEMP] 1]
 
 # TRANSISTORS

@@ -6,9 +6,7 @@ source [file join $root scripts lib model_run.tcl]
 # The model's parameters at this corner, and the parameter file that the model's instance takes.
 # make model-parameters copies the typical corner's file into model/.
 set run_dir [bench::env SIGNOFF_DIR]
-lassign [model_run::fit $root $run_dir] parameters wake_us residual
-model_run::write_parameters [file join $run_dir therm_analog_params.svh] $parameters $wake_us \
-    "scripts/model.tcl (make model-parameters) from DC and wake runs at the [bench::env SIGNOFF_CORNER] corner"
+lassign [model_run::fit $root $run_dir "scripts/model.tcl (make model-parameters)"] parameters wake_us residual
 
 dict with parameters {}
 puts "emission = [format %.6f $EMISSION]"

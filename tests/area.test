@@ -21,7 +21,7 @@ XQ a a 0 0 npn13G2 Nx=1
 }
 
 test area-known {nested units, a resistor and the npn add up} -body {
-    set cells [area::subcircuits $netlist]
+    set cells [trim_math::subcircuits $netlist]
     list [format %.1f [area::device_area $cells unit]] [format %.1f [area::device_area $cells top]]
 } -result {31.0 159.6}
 
@@ -30,19 +30,19 @@ test area-nanometres {lengths in nanometres are read} -body {
 } -result 4.500e-07
 
 test area-unknown-model {a device of unknown kind fails} -body {
-    area::device_area [area::subcircuits ".subckt odd a\nXZ a 0 mystery w=1u l=1u\n.ends\n"] odd
+    area::device_area [trim_math::subcircuits ".subckt odd a\nXZ a 0 mystery w=1u l=1u\n.ends\n"] odd
 } -returnCodes error -match glob -result {unknown device model 'mystery'*}
 
 test area-missing-width {a MOS without w fails} -body {
-    area::device_area [area::subcircuits ".subckt odd a\nXM a a a a sg13_hv_nmos l=1u\n.ends\n"] odd
+    area::device_area [trim_math::subcircuits ".subckt odd a\nXM a a a a sg13_hv_nmos l=1u\n.ends\n"] odd
 } -returnCodes error -match glob -result {*has no w}
 
 test area-garbled-length {a garbled length fails} -body {
-    area::device_area [area::subcircuits ".subckt odd a\nXM a a a a sg13_hv_nmos w=1uu l=1u\n.ends\n"] odd
+    area::device_area [trim_math::subcircuits ".subckt odd a\nXM a a a a sg13_hv_nmos w=1uu l=1u\n.ends\n"] odd
 } -returnCodes error -match glob -result {cannot read the length*}
 
 test area-missing-cell {an absent subcircuit fails} -body {
-    area::device_area [area::subcircuits $netlist] nothing
+    area::device_area [trim_math::subcircuits $netlist] nothing
 } -returnCodes error -result {no subcircuit nothing}
 
 cleanupTests

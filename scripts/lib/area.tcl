@@ -1,38 +1,11 @@
 # DEVICE AREA OF A NETLIST
 # The drawn area of a block is estimated from the area of its devices: gate area (W L) of every
 # MOS, plate area of every cap_cmim, body area of every rppd, and the kit cell of every npn13G2.
-# Wire loads (cparasitic) are not devices. Subcircuits of the netlist are expanded.
+# Wire loads (cparasitic) are not devices. Subcircuits of the netlist, read by the trim bench's
+# netlist reader, are expanded.
+source [file join [file dirname [info script]] trim_math.tcl]
 namespace eval area {
     variable npn_um2 47.6     ;# the kit's npn13G2 cell with Nx=1, 6.7 um x 7.1 um
-}
-
-# Subcircuits as a dict: name -> list of device lines, each a list of fields, lower case, with
-# continuation lines joined and the comments after $ or ; dropped.
-proc area::subcircuits {text} {
-    set lines {}
-    foreach line [split [string tolower $text] "\n"] {
-        regsub {[;$].*} $line {} line
-        if {[regexp {^\s*\+(.*)} $line -> rest] && [llength $lines]} {
-            lset lines end "[lindex $lines end] $rest"
-        } elseif {![regexp {^\s*(\*|$)} $line]} {
-            lappend lines [string trim $line]
-        }
-    }
-    set result {}
-    set name ""
-    foreach line $lines {
-        set fields [regexp -all -inline {\S+} $line]
-        switch -- [lindex $fields 0] {
-            .subckt { set name [lindex $fields 1]; dict set result $name {} }
-            .ends   { set name "" }
-            default {
-                if {$name ne ""} {
-                    dict lappend result $name $fields
-                }
-            }
-        }
-    }
-    return $result
 }
 
 # A value with an engineering suffix, in metres.
@@ -63,7 +36,7 @@ proc area::device_area {cells name} {
         error "no subcircuit $name"
     }
     set total 0.0
-    foreach fields [dict get $cells $name] {
+    foreach fields [lindex [dict get $cells $name] 1] {
         if {![string match x* [lindex $fields 0]]} {
             continue
         }

@@ -55,12 +55,8 @@ save v(sense) i(vroute)
 "
     foreach {ohm short} [list 0 1e-3 $test_ohm 1e12] {
         append text "alter @rshort\[resistance\] = $short\n"
-        foreach {state selects} [model_fit::states] {
-            lassign $selects selb selc
-            append text "alter @vselb\[dc\] = [expr {$selb * $supply}]\n"
-            append text "alter @vselb_n\[dc\] = [expr {(1 - $selb) * $supply}]\n"
-            append text "alter @vselc\[dc\] = [expr {$selc * $supply}]\n"
-            append text "alter @vselc_n\[dc\] = [expr {(1 - $selc) * $supply}]\n"
+        foreach {state selects} [trim_math::states] {
+            append text [join [trim_math::state_lines $supply {*}$selects] "\n"] "\n"
             append text "dc temp $temperatures\n"
             append text "wrdata fit_${ohm}_$state.dat v(sense) i(vroute)\n"
         }
@@ -69,17 +65,12 @@ save v(sense) i(vroute)
     return $text
 }
 
-# States of the unit array as (selb selc): 1, 3 and 10 uA.
-proc model_fit::states {} {
-    return {1 {0 0} 3 {1 0} 10 {1 1}}
-}
-
 # Points of the fit, one a temperature: {celsius dv13 dv310 i1 i3 i10 dv13_r dv310_r}, from the six
 # tables of a run folder. The tables must share their temperatures.
 proc model_fit::points {dir} {
     variable test_ohm
     foreach ohm [list 0 $test_ohm] {
-        foreach {state selects} [model_fit::states] {
+        foreach {state selects} [trim_math::states] {
             set table($ohm,$state) [trim_math::read_table [file join $dir fit_${ohm}_$state.dat] 2]
         }
     }

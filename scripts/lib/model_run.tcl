@@ -4,8 +4,9 @@ source [file join [file dirname [info script]] model_fit.tcl]
 namespace eval model_run {}
 
 # Model parameters at the bench's corner: the DC fit of bias and sensor core, and the wake time of
-# the wake bench's own deck, rerun here at the same corner. Returns {parameters wake_us residual}.
-proc model_run::fit {root run_dir} {
+# the wake bench's own deck, rerun here at the same corner. They are written to the parameter file
+# in run_dir, which names the bench as its source, and returned as {parameters wake_us residual}.
+proc model_run::fit {root run_dir bench} {
     set header [bench::env SIGNOFF_HEADER]
     set netlist [bench::env SIGNOFF_NETLIST]
     set vdd [bench::env SIGNOFF_VDD]
@@ -17,7 +18,10 @@ proc model_run::fit {root run_dir} {
     set parameters [model_fit::parameters $points]
     set residual [model_fit::residual $parameters $points]
 
-    return [list $parameters [model_run::wake_us $root $run_dir] $residual]
+    set wake_us [model_run::wake_us $root $run_dir]
+    model_run::write_parameters [file join $run_dir therm_analog_params.svh] $parameters $wake_us \
+        "$bench from DC and wake runs at the [bench::env SIGNOFF_CORNER] corner"
+    return [list $parameters $wake_us $residual]
 }
 
 # The wake bench's deck with this bench's corner header and netlist, and its post-processing.

@@ -130,11 +130,11 @@ proc trim_math::value_at {rows sweep {column 1}} {
 # LEAKAGE PROBES
 
 # Subcircuits of a SPICE text as a dict: name -> {ports lines}, lower case,
-# with continuation lines joined and comments dropped.
+# with continuation lines joined and comments after ; or $ dropped.
 proc trim_math::subcircuits {text} {
     set lines {}
     foreach line [split [string tolower $text] "\n"] {
-        regsub {;.*} $line {} line
+        regsub {[;$].*} $line {} line
         if {[regexp {^\s*\+(.*)} $line -> rest] && [llength $lines]} {
             lset lines end "[lindex $lines end] $rest"
         } elseif {![regexp {^\s*(\*|$)} $line]} {

@@ -35,6 +35,12 @@ The residual is the worst difference between the model's delta-VBEs and the DC r
 
 In the clean-clone CI run of commit cc7e9a1 the convert bench's own fits gave the same residuals and wake times, and the model counted 82 at tt, 63 at ss_cold and 111 at ff_hot, as the transistors did (`model_error` 0 at every corner). The convert_d13 bench, which prints its model count without a row, read 37, 29 and 50 on the model and on the transistors alike. The count of a first-order loop started from a clear is fixed by the ideal alone except near a boundary, so the model agrees wherever its delta-VBE is right to a small fraction of a count.
 
+## Failures on the way
+
+- The first model formed its delta-VBEs in an `always @*` block, which runs only on a later change of its inputs. A testbench that set the temperature at time zero left both delta-VBEs at zero, and the model converted nothing (C = 0 in the logic testbench's first run). They are now continuous assignments, which hold from time zero.
+- The first run of the model's conversion top never reset the logic, because EN started at 0 and had no falling edge, so `run` stayed unknown and no window ended. EN now starts unknown and falls at time zero, as in the reset test.
+- A linear fit of R_INTERNAL against temperature left 4 uV of residual, because the fitted resistance bends (29.4 Ohm near -10 C, 31.3 Ohm at 125 C). A quadratic brought the worst residual to 2 uV.
+
 ## Planted fault
 
 `tests/faults/c_unit_missing.patch` draws and netlists six C cells instead of seven, so the currents are 1, 3 and 9 uA. In a scratch run of the model bench on a patched copy at tt, RATIO_310 read 3.0000 instead of 3.3333, and in scratch trim runs of the same copy (two samples at each corner and supply) the 100 Ohm shift read 0.57 to 0.64 C against the specification's 0.3 C. CI plants it and requires the series-resistance row to fail. In the same CI run it read 0.446 to 0.665 C over the 180 runs.
