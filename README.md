@@ -61,7 +61,7 @@ The whole-macro transients are the costly part of CI. They use gear integration 
 | convert_d13 | ss_cold | 6616 | 111701 | 44.6 |
 | convert_d13 | ff_hot | 5904 | 97773 | 40.0 |
 
-The figures are from the same CI run, with eight runs side by side on 8 cores, beside the logic's flow on two more threads. The iterations and time points equal those of the previous clean-clone run (commit 5f4da26), whose CPU minutes were 5 to 10% lower with fewer runs beside them. No run stopped. A diagnostic build of the simulator logged no failed Newton solve in a scratch 60 us convert run at ss_cold with these settings, so the rejected time points there were truncation-error rejections. The offset runs took 4 to 7 minutes each.
+The figures are from the same CI run, with eight runs side by side on 8 cores, beside the logic's flow on two more threads. A second whole clean-clone run, of commit cb89ad3 (the model fit and the area estimate reusing the trim bench's readers), took 63.3 minutes (3796 s), gave the same figures and the same verdicts, and its convert runs took 44.7 to 50.1 CPU minutes. The iterations and time points equal those of the previous clean-clone run (commit 5f4da26), whose CPU minutes were 5 to 10% lower with fewer runs beside them. No run stopped. A diagnostic build of the simulator logged no failed Newton solve in a scratch 60 us convert run at ss_cold with these settings, so the rejected time points there were truncation-error rejections. The offset runs took 4 to 7 minutes each.
 
 The convert and convert_d13 benches time out at 100 and 95 minutes, 1.8 and 2.1 times their slowest corner here. The flow bench took about 13 minutes on 2 cores, the logic bench under a minute, and the fault runs 7.4 minutes. On a host that runs 1.5 times slower, as a shared host did in our scratch runs (75 CPU minutes for convert at ff_hot with 14 runs on 8 cores), convert at ss_cold needs about 80 minutes and still fits its time-out, and CI then takes about 90 minutes. signoff runs each bench at each corner on a core of its own, and the whole-macro runs take about 290 CPU minutes in all, the offset runs about 90 more, so CI needs at least 5 cores to stay inside its two hours. The plan's goal of 1000 iterations a cycle is not met and stands in `signoff/pending`.
 
