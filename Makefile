@@ -1,15 +1,20 @@
 CONFIG := signoff/angle_therm.toml
 PYTHON_EXE ?= python3
-COSIM  := build/rtl/therm_cosim_512.vvp build/rtl/therm_cosim_128.vvp build/rtl/therm_cosim_64.vvp
+COSIM  := build/rtl/therm_cosim_512.vvp build/rtl/therm_cosim_256_16.vvp build/rtl/therm_cosim_64.vvp
 RTL    := rtl/therm_ctrl.sv rtl/curvature.svh
 
-.PHONY: all rtl test convert convert-d13 settings-check crossings signoff curvature model-parameters area plots flow layout clean
+.PHONY: all rtl test convert convert-d13 settings-check crossings route-cases signoff curvature model-parameters area plots flow layout clean
 
 all: rtl
 
 rtl: $(COSIM)
 
-# The logic behind d_cosim, for N = 512 (convert, powerdown) and N = 128 (convert_d13) and N = 64 (settings-check).
+# The logic behind d_cosim, for N = 512 (convert, powerdown), N = 256 with a 16-cycle first window
+# (convert_d13) and N = 64 (settings-check).
+build/rtl/therm_cosim_256_16.vvp: $(RTL) benches/cosim/therm_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -I rtl -P therm_cosim.N=256 -P therm_cosim.FIRST=16 -o $@ rtl/therm_ctrl.sv benches/cosim/therm_cosim.sv
+
 build/rtl/therm_cosim_%.vvp: $(RTL) benches/cosim/therm_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -I rtl -P therm_cosim.N=$* -o $@ rtl/therm_ctrl.sv benches/cosim/therm_cosim.sv
@@ -34,6 +39,11 @@ CROSSING_BENCHES := bias_wake comparator_decision comparator_kick integrator_ste
 
 crossings: rtl layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2
+
+# The offset bench with the sense route at half and at twice the plan's length, tt at 3.3 V, once.
+# Not part of CI; its figures are recorded in the design notes (integrator).
+route-cases: rtl layout
+	signoff sim $(CONFIG) offset --corner tt --at vdd=3.3 --at route_length=0.5,2 --samples 0 --out build/route-cases
 
 test: rtl
 	tclsh tests/run.tcl

@@ -13,7 +13,7 @@ XMNNB nb nb vssa vssa sg13_hv_nmos w=4u l=4u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8
 XMPNC nc iota vdda vdda sg13_hv_pmos w=4u l=2u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u   $ half of reference
 XMNNC nc nc vssa vssa sg13_hv_nmos w=1u l=8u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u   $ high Vgs puts srcp near 0.4 V
 XMNPC pc nb vssa vssa sg13_hv_nmos w=4u l=4u ng=1 ad=1.6p as=1.6p pd=8.8u ps=8.8u   $ 2.5 uA
-XMPPC pc pc vdda vdda sg13_hv_pmos w=1u l=4u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u   $ high Vsg puts foldp near vdda-0.5 V
+XMPPC pc pc vdda vdda sg13_hv_pmos w=2u l=4u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u   $ puts foldp about 0.4 V below vdda, so the upper cascode holds at vcm + 0.35 V at ss, 125 C, 2.97 V
 
 * INPUT PAIR AND TAIL
 XMNT tail nb vssa vssa sg13_hv_nmos w=16u l=4u ng=1 ad=6.4p as=6.4p pd=32.8u ps=32.8u   $ 10 uA tail

@@ -22,9 +22,9 @@ REN en_source en 50
 * LOGIC
 Ain [en clk bit] [en_d clk_d bit_d] to_digital
 .model to_digital adc_bridge in_low={vdd_logic / 2} in_high={vdd_logic / 2}
-Actrl [en_d clk_d bit_d] [en_a_d run_d mode_d clear_d aclk_d] ctrl
+Actrl [en_d clk_d bit_d] [en_a_d run_d mode_d chop_d clear_d aclk_d] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/therm_cosim_512.vvp"]
-Aout [en_a_d run_d mode_d clear_d aclk_d] [en_a_l run_l mode_l clear_l aclk_l] to_analog
+Aout [en_a_d run_d mode_d chop_d clear_d aclk_d] [en_a_l run_l mode_l chop_l clear_l aclk_l] to_analog
 * The bridge ramps are 0.5 ns because at ff_hot the first aclk edge, which comes with
 * the fall of clear, stopped the transient with 0.2 ns ramps. The kit buffers behind
 * the bridge set the edges that reach the macro.
@@ -32,10 +32,11 @@ Aout [en_a_d run_d mode_d clear_d aclk_d] [en_a_l run_l mode_l clear_l aclk_l] t
 Xbuf_en    en_a  en_a_l  vddd 0 sg13g2_buf_2
 Xbuf_run   run   run_l   vddd 0 sg13g2_buf_2
 Xbuf_mode  mode  mode_l  vddd 0 sg13g2_buf_2
+Xbuf_chop  chop  chop_l  vddd 0 sg13g2_buf_2
 Xbuf_clear clear clear_l vddd 0 sg13g2_buf_2
 Xbuf_aclk  aclk  aclk_l  vddd 0 sg13g2_buf_2
 
-Xmacro vdda 0 vddd 0 vref en_a run mode clear aclk bit 0 therm_analog
+Xmacro vdda 0 vddd 0 vref en_a run mode chop clear aclk bit 0 therm_analog
 
 .control
 set num_threads=1

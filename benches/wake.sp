@@ -19,6 +19,7 @@ VLOW low 0 0
 VHIGH high 0 pwl(0 0 1u {vdd_logic})
 Xbuf_run run low vddd 0 sg13g2_buf_2
 Xbuf_mode mode high vddd 0 sg13g2_buf_2
+Xbuf_chop chop low vddd 0 sg13g2_buf_2
 Xbuf_clear clear high vddd 0 sg13g2_buf_2
 Xbuf_aclk aclk high vddd 0 sg13g2_buf_2
 
@@ -26,13 +27,13 @@ Xbuf_aclk aclk high vddd 0 sg13g2_buf_2
 VREF vref_source 0 pwl(0 0 1u 1.2)
 RREF vref_source vref 100
 
-Xmacro vdda 0 vddd 0 vref en_a run mode clear aclk bit 0 therm_analog
+Xmacro vdda 0 vddd 0 vref en_a run mode chop clear aclk bit 0 therm_analog
 
 .control
 set num_threads=1
-save i(VVDDA) v(xmacro.sensor)
+save i(VVDDA) v(xmacro.xcore.sensor)
 tran 5n 42u 0 20n uic
-linearize i(VVDDA) v(xmacro.sensor)
-wrdata wake.dat i(VVDDA) v(xmacro.sensor)
+linearize i(VVDDA) v(xmacro.xcore.sensor)
+wrdata wake.dat i(VVDDA) v(xmacro.xcore.sensor)
 .endc
 .end

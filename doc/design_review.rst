@@ -272,6 +272,79 @@ for diagnosis only. V1 to V7 are its findings.
      - ``tests/cosim_path.test`` (a run folder and a project root with capitals, a damaged and a
        missing logic file)
 
+Review of the specification built
+----------------------------------
+
+The landing that built the specification was read again as a design review: the netlists, the
+layout script, the whole-macro decks, the logic, the design notes, the datasheet, the pending list
+and the configurations. A clean clone's CI was run once, and scratch copies ran checks that the
+project had not run. A reading of the plan's next steps by hand calculation gave W1 to W5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - serious
+     - In chop state 1 Cr's plate moves in phi2, but the comparator's output latch changes at the
+       strobe, before p2 opens, so the plate would jump after the decision with ci still closed.
+       A 256-cycle count read up to 1.5 counts high.
+     - The throw reads a transmission-gate latch in switch_drive that is open only in the phase
+       that returns the plate (phi1 in state 1, phi2 in state 0) and holds the decision, inverted
+       in state 1.
+     - ``count_d13_state1`` row of ``convert_d13`` at every corner; ``switch_drive`` block
+       testbench in both chop states
+   * - W2
+     - serious
+     - A 128-cycle D13 count split into two 64-cycle parts adds two quantisation residues and
+       fails its row at ss_cold (1.345 counts).
+     - convert_d13 runs the logic with N = 256 and a 16-cycle first window, so each D13 part has
+       128 cycles, and reads each part against its own ideal.
+     - ``count_d13`` (state-0 part) and ``count_d13_state1`` rows
+   * - W3
+     - serious
+     - With the sensor held at one current both chop states are the same circuit, so the offset
+       bench's (Q0 - Q1)/2 is zero by construction.
+     - The offset bench steps the currents in each state's order with the plate held, and prints
+       each state's offset and their mean, with Ci/Cs and dV from the run itself.
+     - ``offset`` bench, ``tests/chop_offset.test`` (a charge planted in either state)
+   * - W4
+     - moderate
+     - The budget booked too little for the extra quantisation residues of four window parts.
+     - Logic bench budget 0.668 C (18 counts of C for the reading and for the trim conversion).
+     - ``logic`` bench
+   * - W5
+     - serious
+     - A state-1 whole-macro run at every corner and the route cases in CI would push CI past
+       90 minutes on 8 cores.
+     - The state-1 count comes from convert_d13's second D13 part, and the route cases run once
+       outside CI (``make route-cases``).
+     - README cost table
+   * - W6
+     - serious
+     - The converter's offset followed the sense route: 212 to 243 uV with the route at half or
+       twice its length, where the replica matched the plan's route.
+     - Chopped conversion. The route length is a parameter of the analog top, and
+       ``make route-cases`` runs the offset bench at half and twice the length.
+     - ``make route-cases``, figures in the design notes (numerics)
+   * - W7
+     - serious
+     - With the half-length route the offset run at tt and 3.63 V stopped in the supply ramp,
+       naming the sensor npn.
+     - See the design notes (numerics).
+     - ``make route-cases``
+   * - W9
+     - moderate
+     - ``make crossings`` stopped with SIGNOFF ERROR, because the crossings configuration listed
+       a bench that the sign-off configuration it includes also has.
+     - The crossings configuration lists no bench of the included configuration.
+     - ``make crossings``, run once and recorded in the design notes (crossings)
+
 Rows of the model and the logic
 -------------------------------
 

@@ -18,6 +18,7 @@ module therm_analog_model #(
 
   // CONVERTER
   parameter real CAP_RATIO        = 12.0,     // Cs / Cr
+  parameter real OFFSET_V         = 0.0,      // converter's own charge a cycle, as a delta-VBE in V
   parameter real THRESHOLD        = 0.0,      // comparator threshold, in volts on Cr
   parameter real DECISION_NS      = 30.0,     // bit after the strobe at the rising aclk edge
   parameter real T_REF            = 298.15
@@ -28,6 +29,7 @@ module therm_analog_model #(
   input  logic en_a,
   input  logic run,
   input  logic mode,           // 1: 3-to-10 uA step, 0: 1-to-3 uA step
+  input  logic chop,           // 1: currents, reference throw and decision reversed
   input  logic clear,
   input  logic aclk,
   output logic bit_out
@@ -67,8 +69,13 @@ module therm_analog_model #(
 
   // INTEGRATOR
   // charge is the integrator's state as the voltage on Cr that holds the same charge. Ci is
-  // cleared in the phi1 of a cycle with clear high. In phi2 Cs steps by the delta-VBE of the mode,
-  // and Cr returns VREF when the bit held from the last strobe is 1.
+  // cleared in the phi1 of a cycle with clear high. In chop state 0 the sensor steps from the low
+  // to the high current of the mode between phi1 and phi2, so Cs adds the delta-VBE, and Cr,
+  // at VREF in phi1 when the bit held from the last strobe is 1, falls to 0 in phi2 and takes
+  // VREF off. In chop state 1 the currents come in the reverse order, so Cs takes the delta-VBE
+  // off, and Cr, at 0 in phi1, rises to VREF in phi2 and adds it when that bit is 0. The
+  // converter's own charge, CAP_RATIO OFFSET_V, enters every cycle with the same sign in both
+  // states. All of it is applied at the falling aclk edge (phi2).
   real charge = 0.0;
   real step;
 
@@ -76,8 +83,9 @@ module therm_analog_model #(
     if (!en_a || clear) charge = 0.0;
     if (en_a && run) begin
       if (!awake) cycles_asleep++;
-      step   = awake ? (mode ? dv310 : dv13) : 0.0;
-      charge = charge + CAP_RATIO * step - (bit_out ? vref : 0.0);
+      step = awake ? (mode ? dv310 : dv13) : 0.0;
+      if (chop) charge = charge - CAP_RATIO * step + CAP_RATIO * OFFSET_V + (bit_out ? 0.0 : vref);
+      else      charge = charge + CAP_RATIO * step + CAP_RATIO * OFFSET_V - (bit_out ? vref : 0.0);
     end
   end
 

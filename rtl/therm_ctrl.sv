@@ -1,6 +1,7 @@
 // Conversion sequencer, counters and trimmed temperature code of angle-therm.
 module therm_ctrl #(
   parameter int N = 16384,          // cycles of one D13 conversion, a power of two from 16 to 16384
+  parameter int FIRST = N / 2,      // cycles of the first D310 window, N/2 in the product
   parameter int READY_GUARD = 4     // cycles READY is low before and after each update
 ) (
   input  logic        clk,
@@ -10,6 +11,7 @@ module therm_ctrl #(
   output logic        en_a,
   output logic        run,
   output logic        mode,         // 1: 3-to-10 uA step, 0: 1-to-3 uA step
+  output logic        chop,         // 1: currents, reference throw and decision reversed
   output logic        clear,
   output logic        aclk,
   output logic [14:0] count_13,
@@ -26,7 +28,9 @@ module therm_ctrl #(
   localparam int SCALE_SHIFT = $clog2(16384 / N);
   localparam int KELVIN_64 = 17482;  // 273.15 K in 1/64 K
 
-  typedef enum logic [1:0] {D310_FIRST, D13, D310_SECOND} window_t;
+  // Each window part starts with a clear. The chop state is 0 in the first two parts and 1 in the
+  // last two, so the converter's offset charge enters D13 and D310 with both signs equally.
+  typedef enum logic [1:0] {D310_FIRST, D13_FIRST, D13_SECOND, D310_SECOND} window_t;
 
   // ENABLE
   // The analog bias starts with EN itself, so it settles during the synchroniser and the wait.
@@ -63,17 +67,20 @@ module therm_ctrl #(
     else     decision_q <= decision;
 
   // SEQUENCER
+  // In chop state 1 the reference adds charge when the decision is 0, so the counted bit is the
+  // decision inverted.
   window_t     window;
   logic [14:0] index;
   logic [14:0] accumulator;
   logic [14:0] first_half;
+  logic [14:0] first_13;
   logic [14:0] result_13;
   logic [14:0] window_sum;
   logic        window_end;
   logic [14:0] window_last;
 
-  assign window_sum  = (index == 0 ? 15'd0 : accumulator) + 15'(decision_q);
-  assign window_last = (window == D13) ? 15'(N - 1) : 15'(HALF - 1);
+  assign window_sum  = (index == 0 ? 15'd0 : accumulator) + 15'(decision_q ^ chop);
+  assign window_last = (window == D310_FIRST) ? 15'(FIRST - 1) : 15'(HALF - 1);
   assign window_end  = run && index == window_last;
 
   always_ff @(posedge clk or negedge en)
@@ -81,11 +88,13 @@ module therm_ctrl #(
       wait_count  <= '0;
       run         <= 1'b0;
       mode        <= 1'b1;
+      chop        <= 1'b0;
       clear       <= 1'b1;
       window      <= D310_FIRST;
       index       <= '0;
       accumulator <= '0;
       first_half  <= '0;
+      first_13    <= '0;
       result_13   <= '0;
     end else begin
       if (!run) begin
@@ -107,15 +116,23 @@ module therm_ctrl #(
           case (window)
             D310_FIRST: begin
               first_half <= window_sum;
-              window     <= D13;
+              window     <= D13_FIRST;
               mode       <= 1'b0;
             end
-            D13: begin
-              result_13 <= window_sum;
+            D13_FIRST: begin
+              first_13 <= window_sum;
+              window   <= D13_SECOND;
+              chop     <= 1'b1;
+            end
+            D13_SECOND: begin
+              result_13 <= first_13 + window_sum;
               window    <= D310_SECOND;
               mode      <= 1'b1;
             end
-            default: window <= D310_FIRST;
+            default: begin
+              window <= D310_FIRST;
+              chop   <= 1'b0;
+            end
           endcase
         end
       end

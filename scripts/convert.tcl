@@ -17,7 +17,7 @@ set model_count [model_run::count $root $run_dir 512 [bench::env SIGNOFF_TEMP] 0
 
 # TRANSISTORS
 set run [macro::convert -root $root -title "convert: whole macro, first D310 half" \
-    -logic_cycles 512 -cycles $cycles -window 0 -options [macro::settings]]
+    -logic 512 -cycles $cycles -window 0 -options [macro::settings]]
 
 set ideal [measure::ideal_count $cycles [dict get $run dv310] $vref]
 set usage [dict get $run rusage]
@@ -31,6 +31,7 @@ puts "model_count = $model_count"
 puts "model_error = [expr {abs($model_count - [dict get $run count])}]"
 puts "model_fit_residual_uv = [format %.3f [expr {$residual * 1e6}]]"
 puts "model_wake_us = [format %.3f $wake_us]"
+puts "swing_mv = [format %.1f [expr {[dict get $run swing] * 1e3}]]"
 puts "ivdda_ua = [format %.3f [expr {-[dict get $run ivdda] * 1e6}]]"
 puts "iterations_per_cycle = [format %.1f [measure::per_cycle [dict get $usage iterations] $clocked_cycles]]"
 puts "points_per_cycle = [format %.1f [measure::per_cycle [dict get $usage accepted] $clocked_cycles]]"

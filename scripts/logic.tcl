@@ -23,7 +23,7 @@ proc main {root} {
     }
 
     # RUN
-    # The bench takes about 40 CPU seconds, and a run still going after 15 minutes has hung.
+    # The bench takes about 60 CPU seconds, and a run still going after 15 minutes has hung.
     set start [clock milliseconds]
     set status [catch {exec timeout 900 vvp -n $vvp >& $log} message options]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]

@@ -178,13 +178,60 @@ test model-count-resistance {100 Ohm moves the D310 count by 256 x 12 x 700 uV /
     expr {[model_run::count $root $dir 512 60 0 100] - [model_run::count $root $dir 512 60 0]}
 } -result 2
 
+# The first three parts of a chopped conversion, worked out apart from the model in the model's own
+# units and order of operations: D310 and D13 in chop state 0, then D13 in state 1, where the step
+# is taken off, the reference is added when the comparator's bit is 0, and that bit is counted
+# inverted. Each part starts from a clear, with the bit the comparator held from the part before.
+# vos is the converter's offset, added in both states.
+proc chopped_counts {dv310 dv13 cycles vos} {
+    set bit 0
+    set counts {}
+    foreach step [list $dv310 $dv13 $dv13] chop {0 0 1} {
+        set state 0.0
+        set count 0
+        for {set k 0} {$k < $cycles} {incr k} {
+            if {$chop} {
+                set count [expr {$count + !$bit}]
+                set state [expr {$state - 12.0 * $step + 12.0 * $vos + ($bit ? 0.0 : 1.2)}]
+            } else {
+                set count [expr {$count + $bit}]
+                set state [expr {$state + 12.0 * $step + 12.0 * $vos - ($bit ? 1.2 : 0.0)}]
+            }
+            set bit [expr {$state > 0}]
+        }
+        lappend counts $count
+    }
+    return $counts
+}
+
+test model-count-chop {the model's D13 parts in both chop states equal the loop worked out apart} -body {
+    set dir [file join [temporaryDirectory] model_count]
+    lassign [model_fit::delta_vbe $known 60 0] dv13 dv310
+    set model [lmap window {1 2} {model_run::count $root $dir 512 60 $window}]
+    list $model [lrange [chopped_counts $dv310 $dv13 256 0.0] 1 2] \
+        [format %.2f [expr {256 * 12.0 * $dv13 / 1.2}]]
+} -result {{83 83} {83 83} 83.10}
+
+# 2 mV, dV-referred, is 256 x 12 x 2 mV / 1.2 V = 5.12 counts a part, up in state 0 and down in
+# state 1, so the D13 sum moves by at most one count (166 with and without the offset).
+test model-count-offset {a converter offset moves the two D13 parts apart and leaves their sum} -body {
+    set dir [file join [temporaryDirectory] model_offset]
+    file mkdir $dir
+    model_run::write_parameters [file join $dir therm_analog_params.svh] $known 5.0 test
+    set path [file join $dir therm_analog_params.svh]
+    bench::write $path "[measure::read_text $path],\n.OFFSET_V(2e-3)"
+    lassign [model_fit::delta_vbe $known 60 0] dv13 dv310
+    set model [lmap window {1 2} {model_run::count $root $dir 512 60 $window}]
+    list $model [lrange [chopped_counts $dv310 $dv13 256 2e-3] 1 2]
+} -result {{88 78} {88 78}}
+
 test model-count-no-parameters {a run folder without parameters fails} -body {
     set dir [file join [temporaryDirectory] model_empty]
     file mkdir $dir
     model_run::count $root $dir 512 25 0
 } -returnCodes error -match glob -result {no model parameters*}
 
-foreach name {fit_known fit_missing fit_garbled fit_unequal model_count model_empty} {
+foreach name {fit_known fit_missing fit_garbled fit_unequal model_count model_offset model_empty} {
     file delete -force [file join [temporaryDirectory] $name]
 }
 cleanupTests

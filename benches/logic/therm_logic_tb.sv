@@ -116,6 +116,59 @@ module therm_ready_reader #(
 endmodule
 
 
+// PART COUNTS
+// The bench's own count of each window part, from the pins alone: the decision sampled at the
+// falling CLK edge, as the logic samples it, inverted while CHOP is high, and summed from a cycle
+// with CLEAR high up to the cycle before the next one. Parts are numbered in their order from the
+// cycle at which run rose, four to a conversion, and each is kept when the next one starts, so the
+// outputs hold the last complete part of each position.
+module therm_part_counter (
+  input  logic clk,
+  input  logic run,
+  input  logic chop,
+  input  logic clear,
+  input  logic decision,
+  output int   d310_first,    // part 0
+  output int   d13_first,     // part 1
+  output int   d13_second,    // part 2
+  output int   d310_second    // part 3
+);
+
+  logic sampled = 1'b0;
+  int   sum = 0;
+  int   position = -1;        // the part being counted, -1 before the first
+
+  initial begin
+    d310_first = 0;
+    d13_first = 0;
+    d13_second = 0;
+    d310_second = 0;
+  end
+
+  always @(negedge clk) sampled = decision;
+
+  // The pins are read as they were before the edge, since the logic's own updates at this edge land
+  // after this block has run. A part cut short by power-down is dropped.
+  always @(posedge clk) begin
+    if (run === 1'b1) begin
+      if (clear === 1'b1) begin
+        case (position)
+          0:       d310_first = sum;
+          1:       d13_first = sum;
+          2:       d13_second = sum;
+          3:       d310_second = sum;
+          default: ;
+        endcase
+        sum = 0;
+        position = (position + 1) % 4;
+      end
+      sum += int'(sampled ^ chop);
+    end else position = -1;
+  end
+
+endmodule
+
+
 module therm_logic_tb;
 
   localparam int  N = 16384;
@@ -124,7 +177,10 @@ module therm_logic_tb;
   localparam real VREF = 1.2;
   localparam int  KELVIN_64 = 17482;       // 273.15 K in 1/64 K, rounded as the logic does
   localparam int  INITIAL_TRIM = 30000;    // any word, before the trim
-  localparam int  QUANTISATION = 7 * 1 + 2 * 2;  // counts of C: one a window, two D310 halves
+  // Each window part ends with its own residue of under 1 count (the integrator's state when the
+  // part ends, over VREF), and D13 and D310 each have two parts.
+  localparam int  QUANTISATION = 7 * 2 + 2 * 2;  // counts of C
+  localparam real CONVERTER_OFFSET_V = 150e-6;  // the offset check's model offset, dV-referred
 
   `include "curvature.svh"
 
@@ -135,19 +191,56 @@ module therm_logic_tb;
   logic clk = 1'b0;
   logic en;                                // falls from unknown at the start, which resets the logic
   logic [15:0] trim = 16'(INITIAL_TRIM);
-  logic en_a, run, mode, clear, aclk, decision, ready;
+  logic en_a, run, mode, chop, clear, aclk, decision, ready;
   logic [14:0] count_13, count_310;
   logic [15:0] temp_code;
+  int   part_d310_first, part_d13_first, part_d13_second, part_d310_second;
 
   therm_ctrl #(.N(N), .READY_GUARD(GUARD)) control (
     .clk, .en, .trim, .decision,
-    .en_a, .run, .mode, .clear, .aclk, .count_13, .count_310, .temp_code, .ready
+    .en_a, .run, .mode, .chop, .clear, .aclk, .count_13, .count_310, .temp_code, .ready
   );
 
   therm_analog_model #(
 `include "therm_analog_tt.svh"
   ) analog (
-    .temp_c, .series_ohm, .vref, .en_a, .run, .mode, .clear, .aclk, .bit_out(decision)
+    .temp_c, .series_ohm, .vref, .en_a, .run, .mode, .chop, .clear, .aclk, .bit_out(decision)
+  );
+
+  therm_part_counter parts (
+    .clk, .run, .chop, .clear, .decision, .d310_first(part_d310_first),
+    .d13_first(part_d13_first), .d13_second(part_d13_second), .d310_second(part_d310_second)
+  );
+
+  // OFFSET PAIR
+  // A second logic and model, whose model carries a converter offset, with its own EN. It is
+  // enabled only for the offset check and shares the clock, the trim word and the temperature.
+  logic offset_en;
+  logic offset_en_a, offset_run, offset_mode, offset_chop, offset_clear, offset_aclk;
+  logic offset_decision, offset_ready;
+  logic [14:0] offset_count_13, offset_count_310;
+  logic [15:0] offset_code;
+  int   offset_d310_first, offset_d13_first, offset_d13_second, offset_d310_second;
+
+  therm_ctrl #(.N(N), .READY_GUARD(GUARD)) offset_control (
+    .clk, .en(offset_en), .trim, .decision(offset_decision), .en_a(offset_en_a), .run(offset_run),
+    .mode(offset_mode), .chop(offset_chop), .clear(offset_clear), .aclk(offset_aclk),
+    .count_13(offset_count_13), .count_310(offset_count_310), .temp_code(offset_code),
+    .ready(offset_ready)
+  );
+
+  therm_analog_model #(
+`include "therm_analog_tt.svh"
+    , .OFFSET_V(CONVERTER_OFFSET_V)
+  ) offset_analog (
+    .temp_c, .series_ohm, .vref, .en_a(offset_en_a), .run(offset_run), .mode(offset_mode),
+    .chop(offset_chop), .clear(offset_clear), .aclk(offset_aclk), .bit_out(offset_decision)
+  );
+
+  therm_part_counter offset_parts (
+    .clk, .run(offset_run), .chop(offset_chop), .clear(offset_clear),
+    .decision(offset_decision), .d310_first(offset_d310_first), .d13_first(offset_d13_first),
+    .d13_second(offset_d13_second), .d310_second(offset_d310_second)
   );
 
   always #(clk_half) clk = ~clk;
@@ -221,26 +314,29 @@ module therm_logic_tb;
 
   // CYCLE MONITOR
   // Sampled 1 ns after every rising CLK edge. Updates are predicted from the edge at which run
-  // rose, so READY and the outputs are judged against the conversion's own schedule.
+  // rose, so READY, the window parts and the outputs are judged against the conversion's own
+  // schedule: parts of N/2 cycles, each begun by a cycle with CLEAR high, in the order D310 and
+  // D13 in chop state 0, then D13 and D310 in chop state 1.
   logic [45:0] outputs, last_outputs;
-  logic [51:0] pins;
+  logic [52:0] pins;
   bit  monitor_on = 1'b0;
   bit  last_en = 1'b0;
   bit  update_next = 1'b0;
   int  since_run = -1;
   int  phase = -1;
   int  result_serial = 0;
-  int  ready_errors = 0, hold_errors = 0, unknown_samples = 0, samples = 0;
+  int  ready_errors = 0, hold_errors = 0, unknown_samples = 0, samples = 0, schedule_errors = 0;
   int  powerdown_errors = 0, powerdown_samples = 0;
-  real first_ready_error = -1.0, first_hold_error = -1.0;
+  real first_ready_error = -1.0, first_hold_error = -1.0, first_schedule_error = -1.0;
 
   assign outputs = {count_13, count_310, temp_code};
-  assign pins = {en_a, run, mode, clear, aclk, ready, outputs};
+  assign pins = {en_a, run, mode, chop, clear, aclk, ready, outputs};
 
   always @(posedge clk) if (update_next && en === 1'b1) result_serial <= result_serial + 1;
 
   always @(posedge clk) begin
     bit want_ready;
+    int at;
     #1;
     if (monitor_on) begin
       samples++;
@@ -249,7 +345,7 @@ module therm_logic_tb;
       if (en !== 1'b1) begin
         since_run = -1;
         powerdown_samples++;
-        if (en_a !== 1'b0 || run !== 1'b0 || ready !== 1'b0 || outputs !== '0) powerdown_errors++;
+        if (en_a !== 1'b0 || run !== 1'b0 || chop !== 1'b0 || ready !== 1'b0 || outputs !== '0) powerdown_errors++;
       end else begin
         if (since_run >= 0) since_run++;
         else if (run === 1'b1) since_run = 0;
@@ -258,6 +354,14 @@ module therm_logic_tb;
         if (ready !== want_ready) begin
           if (ready_errors == 0) first_ready_error = $realtime;
           ready_errors++;
+        end
+        if (since_run >= 0) begin
+          at = since_run % CONVERSION;
+          if (run !== 1'b1 || mode !== (at < N / 2 || at >= 3 * N / 2) || chop !== (at >= N)
+              || clear !== (at % (N / 2) == 0)) begin
+            if (schedule_errors == 0) first_schedule_error = $realtime;
+            schedule_errors++;
+          end
         end
         if (last_en && outputs !== last_outputs && !(since_run >= CONVERSION && since_run % CONVERSION == 0)) begin
           if (hold_errors == 0) first_hold_error = $realtime;
@@ -275,8 +379,10 @@ module therm_logic_tb;
   logic [14:0] read_13, read_310;
   logic [15:0] read_code;
   real reading;
-  int  equation_errors = 0, window_errors = 0, code_errors = 0, static_readings = 0;
-  real worst_equation = 0.0, worst_window_13 = 0.0, worst_window_310 = 0.0;
+  int  read_parts [4];                     // D310 first, D13 first, D13 second, D310 second
+  int  equation_errors = 0, window_errors = 0, part_errors = 0, sum_errors = 0, code_errors = 0;
+  int  static_readings = 0;
+  real worst_equation = 0.0, worst_window_13 = 0.0, worst_window_310 = 0.0, worst_part = 0.0;
 
   // Waits for the given number of results and then for READY, and reads the last result.
   task automatic read_at(input int serial);
@@ -287,6 +393,7 @@ module therm_logic_tb;
     read_310  = count_310;
     read_code = temp_code;
     reading   = $signed(read_code) / 64.0;
+    read_parts = '{part_d310_first, part_d13_first, part_d13_second, part_d310_second};
     if (read_code !== expected_code(read_13, read_310, trim)) code_errors++;
   endtask
 
@@ -295,9 +402,11 @@ module therm_logic_tb;
   endtask
 
   // A reading at a temperature held through the whole conversion: the bench's equations against
-  // the model, and each window's count against its ideal.
+  // the model, each part's count and each window's sum against its ideal, and the logic's sums
+  // against the bench's own part counts. A part's residue is under 1 count, so D13 and D310, of
+  // two parts each, are within 2 counts.
   task automatic judge_static();
-    real error_13, error_310, ideal_13, ideal_310;
+    real error_13, error_310, ideal_13, ideal_310, ideal_part;
     static_readings++;
     error_13  = abs_real(delta_v(temp_c, series_ohm, 0) - analog.dv13) / analog.dv13;
     error_310 = abs_real(delta_v(temp_c, series_ohm, 1) - analog.dv310) / analog.dv310;
@@ -307,7 +416,13 @@ module therm_logic_tb;
     ideal_310 = counts_per_volt(N) * analog.dv310;
     worst_window_13  = max_real(worst_window_13, abs_real(read_13 - ideal_13));
     worst_window_310 = max_real(worst_window_310, abs_real(read_310 - ideal_310));
-    if (abs_real(read_13 - ideal_13) > 1.0 || abs_real(read_310 - ideal_310) > 2.0) window_errors++;
+    if (abs_real(read_13 - ideal_13) > 2.0 || abs_real(read_310 - ideal_310) > 2.0) window_errors++;
+    for (int part = 0; part < 4; part++) begin
+      ideal_part = (part == 0 || part == 3 ? ideal_310 : ideal_13) / 2.0;
+      worst_part = max_real(worst_part, abs_real(read_parts[part] - ideal_part));
+      if (abs_real(read_parts[part] - ideal_part) > 1.0) part_errors++;
+    end
+    if (read_13 != read_parts[1] + read_parts[2] || read_310 != read_parts[0] + read_parts[3]) sum_errors++;
   endtask
 
   function automatic real abs_real(input real x);
@@ -362,6 +477,10 @@ module therm_logic_tb;
   localparam int POINTS = (LAST_CELSIUS - FIRST_CELSIUS) / STEP_CELSIUS + 1;
 
   int  trim_word, other_trim, combined_25, target;
+  int  offset_parts_read [4], moved_13, moved_310, offset_errors = 0;
+  logic [14:0] offset_read_13, offset_read_310;
+  real offset_reading, offset_part_shift, offset_bound, offset_worst = 0.0, part_moved;
+  real offset_worst_13 = 0.0, offset_worst_310 = 0.0;
   real term_quantisation, term_trim_quantisation, term_trim_rounding, term_truncation;
   real term_kelvin, term_model, budget, trim_exact, slope_max, slope_25, hottest_64, coldest_64;
   real code_per_count, error, worst_error, shift, expected_shift, bound;
@@ -373,6 +492,7 @@ module therm_logic_tb;
 
   initial begin
     en = 1'b0;
+    offset_en = 1'b0;
     temp_c = 25.0;
     series_ohm = 0.0;
     #1 monitor_on = 1'b1;
@@ -463,6 +583,73 @@ module therm_logic_tb;
     end
     series_ohm = 0.0;
 
+    // CONVERTER OFFSET
+    // The offset pair, whose model adds a converter offset of 150 uV (dV-referred) with the same
+    // sign in both chop states, converts once at -40 C and once at 125 C beside the first pair,
+    // from the same trim word. Its reading may differ from the first pair's only by the residue
+    // that the chopped sequence leaves (L of 2 or more, X and Y between 0 and VREF):
+    //   A part of L cycles in state 0 with a step X = 12 (dV + Vos) a cycle counts (L X - c) / VREF,
+    //   where its final state c lies in (X - VREF, X]; a part in state 1, with a step
+    //   Y = 12 (dV - Vos) taken off, counts (L Y + c') / VREF with c' in (-Y, VREF - Y]. D13, a part
+    //   of each, is (L (X + Y) + c' - c) / VREF, and c' - c lies in the open interval
+    //   (-(X + Y), 2 VREF - (X + Y)). X + Y = 24 dV carries no offset, so D13 with and without the
+    //   offset lies in the same open interval two counts wide, and the two differ by at most one
+    //   count; so does D310. C = 7 D13 - 2 D310 then moves by at most 9 counts, and the reading
+    //   by 9 counts times the code's slope, plus the two readings' truncations, which differ by
+    //   under (1 + slope) LSB.
+    // An offset that does not cancel moves D13 and D310 by N x 12 x 150 uV / 1.2 V = 24.6 counts
+    // each, C by 123 counts. That the offset is there at all is shown part by part: a part in
+    // state 0 counts (L - 1) 12 Vos / VREF = 12.3 more, within 1 count, and one in state 1 as much
+    // less.
+    offset_bound = (7 * 1 + 2 * 1) * code_per_count * slope_max + (1.0 + slope_max) / 64.0;
+    part_moved = (N / 2 - 1) * analog.CAP_RATIO * CONVERTER_OFFSET_V / VREF;
+    for (int point = 0; point < 2; point++) begin
+      temp_c = point ? LAST_CELSIUS : FIRST_CELSIUS;
+      target = result_serial + 2;
+      offset_en = 1'b1;
+      @(posedge offset_ready);
+      #1;
+      // Read before the pair's EN falls, which clears its outputs.
+      offset_read_13 = offset_count_13;
+      offset_read_310 = offset_count_310;
+      offset_reading = $signed(offset_code) / 64.0;
+      offset_parts_read = '{offset_d310_first, offset_d13_first, offset_d13_second, offset_d310_second};
+      check($sformatf("offset_code_%s", celsius_name(int'(temp_c))),
+            offset_code === expected_code(offset_count_13, offset_count_310, trim)
+            && offset_count_13 == offset_parts_read[1] + offset_parts_read[2]
+            && offset_count_310 == offset_parts_read[0] + offset_parts_read[3],
+            $sformatf("code %0d, counts %0d %0d, parts %0d %0d %0d %0d", $signed(offset_code),
+                      offset_count_13, offset_count_310, offset_parts_read[0], offset_parts_read[1],
+                      offset_parts_read[2], offset_parts_read[3]));
+      offset_en = 1'b0;
+      read_at(target);
+      judge_static();
+      for (int part = 0; part < 4; part++) begin
+        offset_part_shift = offset_parts_read[part] - read_parts[part];
+        if (abs_real(offset_part_shift - (part < 2 ? part_moved : -part_moved)) >= 1.0) offset_errors++;
+      end
+      moved_13 = int'(offset_read_13) - int'(read_13);
+      moved_310 = int'(offset_read_310) - int'(read_310);
+      shift = offset_reading - reading;
+      offset_worst = max_real(offset_worst, abs_real(shift));
+      offset_worst_13 = max_real(offset_worst_13, abs_real(moved_13));
+      offset_worst_310 = max_real(offset_worst_310, abs_real(moved_310));
+      check($sformatf("offset_counts_cancel_%s", celsius_name(int'(temp_c))),
+            moved_13 >= -1 && moved_13 <= 1 && moved_310 >= -1 && moved_310 <= 1,
+            $sformatf("D13 moved %0d, D310 moved %0d counts, bound 1", moved_13, moved_310));
+      check($sformatf("offset_reading_%s", celsius_name(int'(temp_c))), abs_real(shift) <= offset_bound,
+            $sformatf("shift %0.3f C, bound %0.3f C", shift, offset_bound));
+      $display("offset_shift_%s_mc = %0.1f", celsius_name(int'(temp_c)), 1000.0 * shift);
+    end
+    check("offset_moves_each_part", offset_errors == 0,
+          $sformatf("%0d of 8 parts off %0.2f counts by 1 or more", offset_errors, part_moved));
+    $display("offset_uv = %0.1f", 1e6 * CONVERTER_OFFSET_V);
+    $display("offset_part_moved = %0.3f", part_moved);
+    $display("offset_shift_worst_mc = %0.1f", 1000.0 * offset_worst);
+    $display("offset_bound_mc = %0.1f", 1000.0 * offset_bound);
+    $display("offset_d13_moved_worst = %0.0f", offset_worst_13);
+    $display("offset_d310_moved_worst = %0.0f", offset_worst_310);
+
     // ANOTHER TRIM WORD
     // One percent more gain reads higher by the corrected reading's change for that gain.
     temp_c = 85.0;
@@ -513,7 +700,8 @@ module therm_logic_tb;
     $display("ramp_model_mc = %0.1f", 1000.0 * (ramp_ideal - ramp_mid));
 
     // STEPS
-    // 20 C in the middle of D13, then at its start; each reading's move as a fraction of the step.
+    // 20 C in the middle of D13, where the chop state changes, then at its start; each reading's
+    // move as a fraction of the step.
     for (int at_start = 0; at_start < 2; at_start++) begin
       temp_c = 30.0;
       target = result_serial + 1;
@@ -597,6 +785,12 @@ module therm_logic_tb;
     // WHOLE-RUN CHECKS
     check("model_equations", static_readings > 0 && equation_errors == 0,
           $sformatf("worst relative difference %0.2e", worst_equation));
+    check("window_schedule", samples > 0 && schedule_errors == 0,
+          $sformatf("%0d samples, first at %0.0f ns", schedule_errors, first_schedule_error));
+    check("part_counts", static_readings > 0 && part_errors == 0,
+          $sformatf("%0d of %0d parts, worst %0.2f counts", part_errors, 4 * static_readings, worst_part));
+    check("counts_from_parts", static_readings > 0 && sum_errors == 0,
+          $sformatf("%0d of %0d readings", sum_errors, static_readings));
     check("window_counts", static_readings > 0 && window_errors == 0,
           $sformatf("%0d of %0d readings, worst %0.2f and %0.2f counts", window_errors, static_readings,
                     worst_window_13, worst_window_310));
@@ -606,9 +800,11 @@ module therm_logic_tb;
     check("outputs_hold_between_updates", hold_errors == 0,
           $sformatf("%0d samples, first at %0.0f ns", hold_errors, first_hold_error));
     check("outputs_known", samples > 0 && unknown_samples == 0, $sformatf("%0d samples", unknown_samples));
-    check("model_never_asleep", analog.cycles_asleep == 0, $sformatf("cycles_asleep %0d", analog.cycles_asleep));
+    check("model_never_asleep", analog.cycles_asleep == 0 && offset_analog.cycles_asleep == 0,
+          $sformatf("cycles_asleep %0d and %0d", analog.cycles_asleep, offset_analog.cycles_asleep));
     $display("window_error_13_worst = %0.3f", worst_window_13);
     $display("window_error_310_worst = %0.3f", worst_window_310);
+    $display("part_error_worst = %0.3f", worst_part);
     $display("cycles = %0d", samples);
 
     $display("failures = %0d", failures);

@@ -3,25 +3,26 @@
 module convert_model;
 
   parameter int N = 512;
+  parameter int FIRST = N / 2;
 
   real  temp_c;
   real  series_ohm = 0.0;
   real  vref = 1.2;
   logic clk = 1'b0;
   logic en;                  // falls from unknown at the start, which resets the logic
-  logic en_a, run, mode, clear, aclk, decision, ready;
+  logic en_a, run, mode, chop, clear, aclk, decision, ready;
   logic [14:0] count_13, count_310;
   logic [15:0] temp_code;
 
-  therm_ctrl #(.N(N)) control (
+  therm_ctrl #(.N(N), .FIRST(FIRST)) control (
     .clk, .en, .trim(16'd27626), .decision,
-    .en_a, .run, .mode, .clear, .aclk, .count_13, .count_310, .temp_code, .ready
+    .en_a, .run, .mode, .chop, .clear, .aclk, .count_13, .count_310, .temp_code, .ready
   );
 
   therm_analog_model #(
 `include "therm_analog_params.svh"
   ) analog (
-    .temp_c, .series_ohm, .vref, .en_a, .run, .mode, .clear, .aclk, .bit_out(decision)
+    .temp_c, .series_ohm, .vref, .en_a, .run, .mode, .chop, .clear, .aclk, .bit_out(decision)
   );
 
   always #500 clk = ~clk;
@@ -40,14 +41,14 @@ module convert_model;
     void'($value$plusargs("series_ohm=%f", series_ohm));
     en = 1'b0;
     #250 en = 1'b1;
-    wait (windows == 2);
+    wait (windows == 3);
     $display("cycles_asleep = %0d", analog.cycles_asleep);
     $finish;
   end
 
   initial begin
     #(100_000 * 1000);
-    $fatal(1, "no second window within 100 ms");
+    $fatal(1, "no third window within 100 ms");
   end
 
 endmodule

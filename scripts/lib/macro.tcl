@@ -14,15 +14,16 @@ proc macro::tight_settings {} {
     return {method=gear reltol=1e-4 gmin=1e-12 trtol=1}
 }
 
-# The logic compiled for N cycles of D13; make rtl builds 512, 128 and 64. ngspice lowers the case
-# of the path in sim_args, so the file is copied into the run folder under a lower-case name and the
-# deck names it relative to that folder, where bench::ngspice runs.
-proc macro::cosim {root cycles run_dir} {
-    set path [file join $root build rtl therm_cosim_$cycles.vvp]
+# The logic compiled for N cycles of D13, named by N and, where the first D310 window is not N/2,
+# by its length too (512, 256_16 and 64, which make rtl builds). ngspice lowers the case of the path
+# in sim_args, so the file is copied into the run folder under a lower-case name and the deck names
+# it relative to that folder, where bench::ngspice runs.
+proc macro::cosim {root logic run_dir} {
+    set path [file join $root build rtl therm_cosim_$logic.vvp]
     if {![file exists $path]} {
         error "no compiled logic at $path; run make rtl"
     }
-    set name therm_cosim_$cycles.vvp
+    set name therm_cosim_$logic.vvp
     file copy -force $path [file join $run_dir $name]
     macro::check_cosim $run_dir $name
     return ./$name
@@ -39,9 +40,9 @@ VCLK clk 0 pulse(0 1.2 0.1u 1n 1n 0.5u 1u)
 VBIT bit 0 0
 Ain [en clk bit] [en_d clk_d bit_d] to_digital
 .model to_digital adc_bridge in_low=0.6 in_high=0.6
-Actrl [en_d clk_d bit_d] [en_a_d run_d mode_d clear_d aclk_d] ctrl
+Actrl [en_d clk_d bit_d] [en_a_d run_d mode_d chop_d clear_d aclk_d] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["@COSIM@"]
-Aout [en_a_d run_d mode_d clear_d aclk_d] [en_a run mode clear aclk] to_analog
+Aout [en_a_d run_d mode_d chop_d clear_d aclk_d] [en_a run mode chop clear aclk] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1.2
 .control
 tran 10n 2u
@@ -129,18 +130,19 @@ REN en_source en 50
 * LOGIC
 Ain [en clk bit] [en_d clk_d bit_d] to_digital
 .model to_digital adc_bridge in_low=@VHALF@ in_high=@VHALF@
-Actrl [en_d clk_d bit_d] [en_a_d run_d mode_d clear_d aclk_d] ctrl
+Actrl [en_d clk_d bit_d] [en_a_d run_d mode_d chop_d clear_d aclk_d] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["@COSIM@"]
-Aout [en_a_d run_d mode_d clear_d aclk_d] [en_a_l run_l mode_l clear_l aclk_l] to_analog
+Aout [en_a_d run_d mode_d chop_d clear_d aclk_d] [en_a_l run_l mode_l chop_l clear_l aclk_l] to_analog
 .model to_analog dac_bridge out_low=0 out_high=@VDDL@ t_rise=0.5n t_fall=0.5n
 Xbuf_en    en_a  en_a_l  vddd 0 sg13g2_buf_2
 Xbuf_run   run   run_l   vddd 0 sg13g2_buf_2
 Xbuf_mode  mode  mode_l  vddd 0 sg13g2_buf_2
+Xbuf_chop  chop  chop_l  vddd 0 sg13g2_buf_2
 Xbuf_clear clear clear_l vddd 0 sg13g2_buf_2
 Xbuf_aclk  aclk  aclk_l  vddd 0 sg13g2_buf_2
 
 * MACRO
-Xmacro vdda 0 vddd 0 vref en_a run mode clear aclk bit 0 therm_analog
+Xmacro vdda 0 vddd 0 vref en_a run mode chop clear aclk bit 0 therm_analog
 
 .control
 set num_threads=1
@@ -176,16 +178,31 @@ proc macro::convert {args} {
     set figures [measure::read_figures [bench::ngspice [file join $run_dir dc.sp] [file join $run_dir dc.log]]]
     set result [dict create dv13 [measure::figure $figures dv13] dv310 [measure::figure $figures dv310]]
 
-    set measures "meas tran ivdda_avg avg i(VVDDA) from=$t_run to=$t_stop\n$option(-measures)"
+    # The integrator's largest swing a side from vcm, from the third converting cycle on, since
+    # the outputs leave autozero at the start of the run.
+    set t_swing [expr {$t_run + 2e-6}]
+    set measures [join [list "meas tran ivdda_avg avg i(VVDDA) from=$t_run to=$t_stop" \
+        "let side_p = v(xmacro.xcore.op) - v(xmacro.xcore.vcm)" \
+        "let side_n = v(xmacro.xcore.on) - v(xmacro.xcore.vcm)" \
+        "meas tran side_p_max max side_p from=$t_swing to=$t_stop" \
+        "meas tran side_p_min min side_p from=$t_swing to=$t_stop" \
+        "meas tran side_n_max max side_n from=$t_swing to=$t_stop" \
+        "meas tran side_n_min min side_n from=$t_swing to=$t_stop" \
+        $option(-measures)] "\n"]
+    set save [concat "v(xmacro.xcore.op) v(xmacro.xcore.on) v(xmacro.xcore.vcm)" $option(-save)]
     bench::write [file join $run_dir tran.sp] [macro::tran_deck -title $option(-title) \
         -header $header -netlist $netlist -root $root -vdd $vdd -vdd_logic $vdd_logic \
-        -cosim [macro::cosim $root $option(-logic_cycles) $run_dir] -stop $t_stop \
-        -options $option(-options) -save $option(-save) -measures $measures]
+        -cosim [macro::cosim $root $option(-logic) $run_dir] -stop $t_stop \
+        -options $option(-options) -save $save -measures $measures]
     set log [bench::ngspice [file join $run_dir tran.sp] [file join $run_dir tran.log]]
 
     dict set result log $log
     dict set result count [measure::window_count $log $option(-window)]
-    dict set result ivdda [measure::figure [measure::read_figures $log] ivdda_avg]
+    set figures [measure::read_figures $log]
+    dict set result ivdda [measure::figure $figures ivdda_avg]
+    dict set result swing [measure::worst_abs [lmap name {side_p_max side_p_min side_n_max side_n_min} {
+        measure::figure $figures $name
+    }]]
     dict set result clocked_cycles [expr {($t_stop - $t_run) / 1e-6 + 3.25}]
     dict set result rusage [measure::rusage $log]
     return $result

@@ -47,14 +47,18 @@ proc model_run::write_parameters {path parameters wake_us source} {
 }
 
 # The logic and the model in Icarus through the first windows of a conversion with N cycles of
-# D13, at one die temperature; returns the count of the window asked for. The parameter file must
-# lie in run_dir.
-proc model_run::count {root run_dir cycles celsius window {ohm 0}} {
+# D13 and a first D310 window of first cycles (N/2 when empty), at one die temperature; returns the
+# count of the window asked for. The parameter file must lie in run_dir.
+proc model_run::count {root run_dir cycles celsius window {ohm 0} {first ""}} {
+    if {$first eq ""} {
+        set first [expr {$cycles / 2}]
+    }
     if {![file exists [file join $run_dir therm_analog_params.svh]]} {
         error "no model parameters in $run_dir"
     }
     set vvp [file join $run_dir convert_model.vvp]
-    exec iverilog -g2012 -I [file join $root rtl] -I $run_dir -P convert_model.N=$cycles -o $vvp \
+    exec iverilog -g2012 -I [file join $root rtl] -I $run_dir -P convert_model.N=$cycles \
+        -P convert_model.FIRST=$first -o $vvp \
         [file join $root rtl therm_ctrl.sv] [file join $root model therm_analog_model.sv] \
         [file join $root benches model convert_model.sv] 2>@1
     set log [file join $run_dir convert_model.log]

@@ -6,20 +6,20 @@ module therm_ctrl_reset_tb;
   logic        en;
   logic [15:0] trim;
   logic        decision;
-  logic        en_a, run, mode, clear, aclk, ready;
+  logic        en_a, run, mode, chop, clear, aclk, ready;
   logic [14:0] count_13, count_310;
   logic [15:0] temp_code;
 
   therm_ctrl #(.N(16)) dut (
-    .clk, .en, .trim, .decision, .en_a, .run, .mode, .clear, .aclk,
+    .clk, .en, .trim, .decision, .en_a, .run, .mode, .chop, .clear, .aclk,
     .count_13, .count_310, .temp_code, .ready
   );
 
   // Every output bit, so one unknown bit counts once.
   function automatic int unknown_bits();
-    logic [52:0] outputs;
+    logic [53:0] outputs;
     int count = 0;
-    outputs = {en_a, run, mode, clear, aclk, ready, count_13, count_310, temp_code};
+    outputs = {en_a, run, mode, chop, clear, aclk, ready, count_13, count_310, temp_code};
     foreach (outputs[i]) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
     return count;
   endfunction

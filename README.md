@@ -1,11 +1,11 @@
 # angle-therm
 
-angle-therm is a hard-macro die-temperature sensor for IHP SG13G2, placed once per compute cluster of an AI accelerator. One diode-connected npn13G2 at the end of a long route is forced in turn with 1, 3 and 10 uA by a switched array of unit sg13_hv PMOS cascode cells. A first-order incremental charge-balancing converter digitises the two delta-VBEs, and the logic forms the code D(1:3) - (2/7) D(3:10), in which the series-resistance term cancels. A digital gain word found at 25 C trims the code, and a fixed second-order term corrects the curvature of the npn's emission coefficient.
+angle-therm is a hard-macro die-temperature sensor for IHP SG13G2, placed once per compute cluster of an AI accelerator. One diode-connected npn13G2 at the end of a long route is forced in turn with 1, 3 and 10 uA by a switched array of unit sg13_hv PMOS cascode cells. A first-order incremental charge-balancing converter digitises the two delta-VBEs, chopped at system level so that its own offset cancels, and the logic forms the code D(1:3) - (2/7) D(3:10), in which the series-resistance term cancels. A digital gain word found at 25 C trims the code, and a fixed second-order term corrects the curvature of the npn's emission coefficient.
 
 ```
  VREF ---------------------------------------------------------------+
- EN ----+   +------------+  en_a run mode clear aclk                  |      VDDA 3.3 V
- CLK ---+-->| therm_ctrl |---(VDDD)---> level_up x5 --> phases --> switch_drive --+
+ EN ----+   +------------+  en_a run mode chop clear aclk             |      VDDA 3.3 V
+ CLK ---+-->| therm_ctrl |---(VDDD)---> level_up x6 --> phases --> switch_drive --+
  TRIM ----->| logic on   |                                                        |
             | VDDD       |<--bit-- level_down <-- comparator (preamp + latch) <--+ |
             +------------+                                          ^         | |

@@ -11,8 +11,8 @@ so 7 dV13 - 2 dV310 = 5.28 n kT/q holds no R term. A first-order incremental cha
 
 ```
  VREF ---------------------------------------------------------------+
- EN ----+   +------------+  en_a run mode clear aclk                  |      VDDA 3.3 V
- CLK ---+-->| therm_ctrl |---(VDDD)---> level_up x5 --> phases --> switch_drive --+
+ EN ----+   +------------+  en_a run mode chop clear aclk             |      VDDA 3.3 V
+ CLK ---+-->| therm_ctrl |---(VDDD)---> level_up x6 --> phases --> switch_drive --+
  TRIM ----->| logic on   |                                                        |
             | VDDD       |<--bit-- level_down <-- comparator (preamp + latch) <--+ |
             +------------+                                          ^         | |
@@ -51,6 +51,8 @@ The corners of every figure below are tt (3.3 V, 25 C), ss_cold (ss MOS, worst r
 ## Operation
 
 After EN rises the logic raises the analogue enable at once, waits 32 clock cycles for the bias and the sensor to settle, and then converts continuously. A conversion takes D310 over 8192 cycles, D13 over 16384 cycles and D310 over 8192 cycles again, and D310 is the sum of its halves. A linear temperature ramp therefore cancels. At 1 MHz a result arrives every 32.768 ms, and the first one 32.8 ms after EN.
+
+The converter chops at system level, with no switch on the signal path. The first D310 half and the first half of D13 run in chop state 0, the second half of D13 and the second D310 half in state 1, and each of the four parts starts from a cleared integrator. In state 1 the sensor's currents come in the reverse order within the cycle, the reference charge has the other sign and the logic counts the decision inverted. The converter's own offset charge therefore enters each count once with each sign and cancels, whatever the length of the sense route or the mismatch of the switches.
 
 The outputs change only at an update, at the end of a conversion. READY is low from 4 CLK cycles before to 4 cycles after each update, and while EN is low.
 

@@ -46,22 +46,28 @@ We replaced the first cut's phases, which set a 65 ns phi2 extension, a 20 ns de
 
 ## Switch drive
 
-Every output is one static gate sized for its load. Where a switch needs both polarities, the second comes from one inverter on the gate output, or, for `selc`, from equal inverters on both nodes of its hold. The phases, `run` and `bit` arrive with their complements, so the block makes none of its own. It has 65 MOS (72 before).
+Every output is one static gate sized for its load. Where a switch needs both polarities, the second comes from one inverter on the gate output, or, for `selc`, from equal inverters on both nodes of its hold. The phases, `run`, `chop` and `bit` arrive with their complements, so the block makes none of its own. It has 93 MOS (65 before the chopped conversion).
+
+The chop state swaps the roles of the two delayed phases for the sensor selects and the reference plate. Four transmission-gate muxes form `ret` (p2d in state 0, p1d in state 1), the phase that sets the high-current select and returns the plate, and `thr` (p1d in state 0, p2d in state 1), the phase that clears the select and throws the plate, each with its complement. `chop` changes only at a window boundary, one gap before p2 opens, so the muxes never switch while a phase moves and add no switching instant.
 
 | output | function | load in the testbench |
 |---|---|---|
 | `az`, `az_n` | p1 | 50 fF |
 | `ci`, `ci_n` | p2 or (p1 and clear) | 50 fF |
-| `rv`, `rv_n` | run and bit and p1d | 50 fF |
-| `rg` | p2d or not run or (p1d and not bit) | 50 fF |
+| `rv`, `rv_n` | run and throw_bit and thr | 50 fF |
+| `rg` | ret or not run or (thr and not throw_bit) | 50 fF |
 | `selb`, `selb_n` | mode or hold_b | 100 fF |
 | `selc`, `selc_n` | hold_c | 100 fF |
 
-`hold_b` is set while p2 and run are high, and `hold_c` while p2, run and mode are high. Both are cleared while p1 is high or run is low. The high-current select therefore rises only at the rising edge of phi2 and falls only at the rising edge of phi1, or as soon as run falls. A change of mode at the rising clk edge no longer moves `selc` before p1 rises, as `mode & run & p2d` did. `rg_n` was dropped, since `rg` drives NMOS only.
+`throw_bit` comes from a transmission-gate latch that is open while `ret` is high and holds `bit` in state 0 and `bit_n` in state 1. In state 1 the plate is thrown in phi2, but the comparator decides again at the strobe, before p2 opens, so the throw must read a decision held from phi1. The plate then adds charge when the latched bit is 1, and the logic counts the decision inverted. In state 0 the latch is open in phi2, passes the new decision well before the throw in phi1, and the plate moves as before.
 
-Each hold is a cross-coupled pair with weak PMOS, set through an NMOS stack and cleared by single NMOS. run and mode change just as p2 starts to fall, so the set stacks are kept weak. The testbench starts these edges at the same instant as the fall of p2 and checks that no select moves before p1 rises.
+`hold_b` is set while `ret` and run are high, and `hold_c` while `ret`, run and mode are high. Both are cleared while `thr` is high or run is low. The high-current select therefore rises only at the rising edge of `ret` and falls only at the rising edge of `thr`, or as soon as run falls. In state 0 that is the rising edge of p2d and of p1d, about 0.5 ns after p2 and p1, and in state 1 the other way round. A change of mode at the rising clk edge does not move `selc` before `thr` or `ret` rises. `rg_n` was dropped, since `rg` drives NMOS only.
 
-Every node inside a series stack has a small device to its stack's rail, gated by the complement of the device between the node and the output. The set stack nodes of the holds are held high instead, so that p2 rising shares no charge onto the hold nodes.
+Each hold is a cross-coupled pair with weak PMOS, set through an NMOS stack and cleared by single NMOS. run, mode and chop change just as p2 starts to fall, so the set stacks are kept weak.
+
+The testbench sweeps the 256 states of the other eight inputs with chop low, then runs twenty clk cycles. chop rises with the tenth cycle and falls with the twentieth. bit changes at each clk edge, and run, mode, clear and chop change 1 ns later with the fall of p2, so the new levels overlap p2d for 1 ns. A model of the holds and the latch in the control block checks every output four times a cycle. Where the overlap would change a hold or the latch, the model treats the state as a race and leaves it unchecked until its next set, clear or opening. Each select must stay flat outside the edges that set and clear it, unless the model moves it at the clk edge, and `rv`, `rv_n` and `rg` must stay flat while bit changes before p2d falls. The stack extremes include the mux outputs and the latch's storage node, which sit between pass gates.
+
+Every node inside a series stack has a small device to its stack's rail, gated by the complement of the device between the node and the output. The set stack nodes of the holds are held high instead, so that `ret` rising shares no charge onto the hold nodes.
 
 The array's steering switches are PMOS, so a falling select turns one on. The select drivers fall fast (about 0.4 ns) and rise slowly (1.5 ns at ss_cold), so each unit cell's pair of switches makes before it breaks. With equal edges the cell node could float for a moment with its cascode current source pushing into it. The change did not remove the stops of the full-length whole-macro transients (design notes, integration).
 
@@ -84,7 +90,7 @@ We met two failures on the way:
 | level_up | `level_up in out out_n vddd vdda vss` |
 | level_down | `level_down in out vddd vdda vss` |
 | phases | `phases vdda vssa clk p1 p1_n p2 p2_n p1d p1d_n p2d p2d_n stb` |
-| switch_drive | `switch_drive vdda vssa p1 p1_n p2 p2_n p1d p1d_n p2d p2d_n run run_n mode clear bit bit_n az az_n ci ci_n rv rv_n rg selb selb_n selc selc_n` |
+| switch_drive | `switch_drive vdda vssa p1 p1_n p2 p2_n p1d p1d_n p2d p2d_n run run_n mode chop chop_n clear bit bit_n az az_n ci ci_n rv rv_n rg selb selb_n selc selc_n` |
 
 ## Results
 

@@ -55,6 +55,29 @@ With the drawn core, the sense node carries 218 fF besides the npn: the 200 fF o
 
 The same two runs carried five fixed-seed mismatch samples each. With the replica at 218 fF the offset of the samples was 65 to 148 uV at 3.63 V, and the charge a cycle had a sigma of about 66 aC, where the nominal run gave -0.9 aC. So the offset under mismatch is set by mismatch in the switches or the OTA, not by the sense impedance, and it misses the 30 uV of the project row. In the count it is about 0.4 count at most over 256 cycles. We have not yet found which devices set it. The row stands in the pending list.
 
+## Chopped conversion
+
+The converter now chops (design notes, clocking), so the offset charge Qos of a cycle enters the counts once with each sign. What reaches the counts is the part of Qos that depends on the order of the currents. The offset bench therefore steps the currents as the converter does, in each state's order, with the reference plate held on vssa. The switch drive's decision input follows `chop` through the bench's own `level_up`, so the latched decision that throws the plate is 0 in both states, while the comparator still strobes. The bench runs four parts of five cycles, each started by a clear: D310 in state 0 and 1, then D13 in state 0 and 1. From cycles 2 to 5 of each part the post script takes the differential output step a cycle, 20 ns before each strobe, and the delta-VBE from the sense node at the ends of the two phases. Each state's offset is what a conversion in that state alone reads above its delta-VBE,
+
+    offset0 = s step0 Ci/Cs - dV0,   offset1 = -s step1 Ci/Cs - dV1,   residue = (offset0 + offset1) / 2
+
+with s the sign that makes the signal positive, and the residue is (Q0 - Q1)/2 of the plan referred to the delta-VBE. It is 1e-3 of the signal at the 30 uV row, so both factors come from the run itself. Ci/Cs is the ratio of the Ci_p and Cs_p unit capacitances that ngspice reports for the run's own corner and mismatch draw, and dV is read from the run's sense node, since a separate DC deck would draw other mismatch. `tests/chop_offset.test` plants 60 uV in one state and then in the other and checks the residue's size and sign, a common charge that cancels, an output that steps the other way, and missing or garbled input.
+
+The first runs (offset bench through `signoff sim`, tt at 3.3 V, nominal and the five fixed-seed samples, 2026-12-23, on the work tree of this change):
+
+| run | D310 state 0 (uV) | D310 state 1 (uV) | D310 residue (uV) | D13 residue (uV) |
+|---|---|---|---|---|
+| nominal | -122.5 | -82.9 | -102.7 | -80.6 |
+| five samples | -212.8 to -27.0 | -116.7 to 57.7 | -97.6 to -41.6 | -76.4 to -25.3 |
+
+The state offsets differ by 40 uV, and their mean, the residue, is about -0.32% of dV310 and -0.28% of dV13 in the nominal run, so it behaves as a gain error of the integrator rather than an offset. The output step falls short of Cs dV / Ci by 0.19% in the first cycle after the clear and by 0.45% in the later ones. We ran scratch copies of the nominal deck to find its source:
+
+- With reltol 1e-5 the residue was -102.3 uV, and with abstol 1e-15 and chgtol 1e-17 it was -102.3 uV. It is not a tolerance of the solver.
+- With the replica shorted to vssa the state offsets became +545 and -735 uV, but the residue stayed at -95.2 uV. It is not the replica.
+- The summing nodes sit 9 to 13 mV higher in common mode at the end of phi2 than in autozero, because half of the single-ended signal charge is common mode. The deficit of about 89 aC a cycle equals that step on 7 fF of difference between the two sides' summing-node capacitance, but the netlists of the two sides are the same, and we have not found the difference.
+
+The same shortfall is likely what the integrator step testbench reads as its unexplained step error. A gain error that does not change with temperature is removed by the one-point trim, and the count rows are met with it, but the offset rows bound the residue as the plan defines it, so they stand unmet in the pending list.
+
 ## Timestep failures
 
 Two kinds of failure were found in the whole-macro transients. After a failed Newton solve this ngspice, built with the predictor, retries from the failed iterate rather than from the accepted point, for the built-in npn13G2 as well as for the OSDI devices. Most retries recover. A run ends only when an iterate has run away (hundreds of volts on a node) and every retry down to the minimum step (2e-19 s here) starts from it.
