@@ -69,9 +69,10 @@ XMNRGH2 rg_low2 run_n vssa vssa sg13_hv_nmos w=1.2u l=0.45u ad=0.48p as=0.48p pd
 * SELECT HOLDS
 * Each hold is a cross-coupled pair with weak PMOS, set by an NMOS stack on
 * the low side and cleared by NMOS on the high side, set while ret is high
-* and cleared while thr is high. run, mode and chop change as p2 falls, so
-* the set stacks are kept weak enough that the overlap of the edges cannot
-* flip a hold. The set stack nodes are held high rather
+* and cleared while thr is high. run, mode and chop arrive 1 to 3 ns after
+* the rising clk edge, while p2d is still high, so a hold can move in that
+* overlap. Every such change comes with clear, so the charge it moves is on
+* a Ci that the next phi1 empties. The set stack nodes are held high rather
 * than low, so p2 rising shares no charge onto the hold nodes. set_mode
 * needs a second hold on run because XMNSC2 cannot pass the high level of
 * set_low.

@@ -331,13 +331,16 @@ project had not run. A reading of the plan's next steps by hand calculation gave
        twice its length, where the replica matched the plan's route.
      - Chopped conversion. The route length is a parameter of the analog top, and
        ``make route-cases`` runs the offset bench at half and twice the length.
-     - ``make route-cases``, figures in the design notes (numerics)
+     - ``make route-cases``: each state's offset moves by about 400 uV over the lengths, the
+       chopped residue by 9 uV at most (design notes, numerics)
    * - W7
      - serious
      - With the half-length route the offset run at tt and 3.63 V stopped in the supply ramp,
        naming the sensor npn.
-     - See the design notes (numerics).
-     - ``make route-cases``
+     - While VDDD was below the shifters' threshold, ``run`` and ``run_n`` both sat near VDDA
+       and the select holds snapped late in the ramp. 10 fF from each hold's set node to vdda
+       brings both holds up cleared.
+     - ``make route-cases``: both lengths ran to their end (design notes, numerics)
    * - W9
      - moderate
      - ``make crossings`` stopped with SIGNOFF ERROR, because the crossings configuration listed

@@ -24,27 +24,28 @@ The sensor core is drawn, and every bench that contains it simulates its extract
 | leakage into `force` at 125 C (design review R6) | 150 pA | 77.1 to 107.6 pA | extracted core, trim |
 | wake | 20 us | 5.43 us worst (tt), 5.21 us at ss_cold, 4.92 us at ff_hot | macro, extracted core |
 | awake_current (project row) | at least 5 uA | 39.5 to 76.1 uA | macro, extracted core |
-| powerdown_current | 200 nA | 22.5 nA at ff_hot | macro, extracted core |
-| ota_phase_margin | 60 deg | 89.1 deg worst (ff_hot) | schematic, loop |
+| powerdown_current | 200 nA | 26.6 nA at ff_hot | macro, extracted core |
+| ota_phase_margin | 60 deg | 89.2 deg worst (ff_hot) | schematic, loop |
 | cmfb_phase_margin | 60 deg | 72.3 deg worst (ff_hot) | schematic, loop |
-| ota_dc_gain (project row) | 80 dB | 93.1 dB worst | schematic, loop |
+| ota_dc_gain (project row) | 80 dB | 90.7 dB worst | schematic, loop |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus, reset |
 | count_typical | 1 count | 0.505 count at tt: 82 against an ideal 81.495 from dV310 = 31.834 mV | macro, extracted core, convert |
 | count | 1 count | 0.131 at ss_cold (63 against 63.131), 0.420 at ff_hot (111 against 110.580) | macro, extracted core, convert |
 | active_current | 100 uA | 56.8 uA at tt, averaged over the 256 converting cycles | macro, extracted core, convert |
-| count_d13 (project row) | 1 count | 0.028 (tt), 0.345 (ss_cold), 0.268 (ff_hot) | macro, extracted core, convert_d13 |
+| count_d13 (project row), chop state-0 part | 1 count | 0.028 (tt), 0.345 (ss_cold), 0.268 (ff_hot) | macro, extracted core, convert_d13 (scratch) |
+| count_d13_state1 (project row), chop state-1 part | 1 count | 0.028 (tt), 0.345 (ss_cold), 0.268 (ff_hot) | macro, extracted core, convert_d13 (scratch) |
 | stuck_mode_margin (project row) | 2 counts | 3.720 (tt), 2.911 (ss_cold), 5.022 (ff_hot) | macro, extracted core, convert_d13 |
-| converter_offset (project row) | 30 uV | 0.21 to 6.73 uV at the three corners and both supplies | macro, extracted core, offset |
-| converter_offset_mismatch (project row) | 30 uV | 70 to 122 uV at 2.97 V and 65 to 148 uV at 3.63 V over five samples at tt (pending) | macro, extracted core, offset |
+| converter_offset (project row), chopped residue | 30 uV | 80.6 to 249.4 uV at the three corners and both supplies (pending) | macro, extracted core, offset |
+| converter_offset_mismatch (project row) | 30 uV | 28.9 to 116.6 uV at 2.97 V and 71.8 to 158.0 uV at 3.63 V over five samples at tt (four at 3.63 V read) (pending) | macro, extracted core, offset |
 | comparator_threshold (project row) | 10 mV | 5.25 mV worst of 30 samples at tt | schematic, comparator_decision |
 | iterations_per_cycle (goal, plan) | 1000 | 5855 to 6556 (pending) | macro, extracted core, convert |
 | model_agreement | 1 count | 0 at each corner: the model counts 82 (tt), 63 (ss_cold) and 111 (ff_hot), as the transistors do | model and macro, convert |
-| logic_bench, logic_bench_checks | 0 failures, at least 1 check | 0 failures of 59 checks | RTL and model in Icarus, logic |
+| logic_bench, logic_bench_checks | 0 failures, at least 1 check | 0 failures of 69 checks | RTL and model in Icarus, logic |
 | logic_slack_slow, logic_slack_fast | 0 ns | 0 ns at both corners, where the clock-gate latch borrows about 1 ns of its 500 ns; hold 0.330 ns (slow) and 0.110 ns (fast) | routed logic, flow |
 | logic_routing | 0 violations | 0 | routed logic, flow |
 | logic_lvs (project row) | 0 mismatches | 0, Magic extraction against the routed netlist | routed logic, flow |
 
-Every figure is from one whole `.ci/run` of commit cc7e9a1 on a clean clone with an empty HOME, on 2026-12-23, on 8 cores. It took 70.6 minutes (4234 s) and ended with SIGNOFF OPEN for the macro, every failing item on the pending list, and SIGNOFF PASS for the drawn core. The three planted faults of the macro were caught: the bias without its start-up by awake_current, the logic's weight 3 by the logic bench (42 failed checks), and the missing C unit cell by series_resistance (0.446 to 0.665 C). The drawn core's own run gave the same temp_error (0.240 C) and DRC, LVS and extraction clean, with 343 fF of extracted wiring on 7848 um2.
+The converter now chops (design notes, clocking and numerics). The figures of the rows changed by it come from one clean-clone `.ci/run` of commit 3f188ce with an empty HOME, on 2026-12-23, on 8 cores shared with two scratch whole-macro runs and the route cases. That run did not end green: its three convert runs were stopped by their 100-minute time-out at about 205 of 291 us, so count_typical, count, model_agreement, active_current and the iterations were not measured on the chopped design, and their lines above are those of the clean-clone run of commit cc7e9a1. The time-outs are now 110 and 120 minutes. The count_d13 lines are from `signoff sim` runs of the chopped design at the three corners, started before the OTA's `pc` diode was widened and the select holds got their power-up capacitors (commit 3f188ce has both). A convert run at ss_cold of that state read 63 against 63.131 with the model at 63 and 43.3 uA, and 7083 iterations a cycle. The other lines are those of the clean-clone run of commit cc7e9a1, which ended with SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn core, with every planted fault caught. The chop-stuck fault was caught by the logic bench in a scratch run (6 failed checks of 69).
 
 The transient benches start from zero with the supplies ramping, because the whole macro has no DC operating point that ngspice finds. Every bench uses the kit's models unchanged, the npn13G2's self-heating included. `signoff/pending` lists every open item with its reason. The datasheet (`doc/datasheet.md`) gives the electrical characteristics, the trim procedure, the read rule and the area.
 
@@ -63,7 +64,7 @@ The whole-macro transients are the costly part of CI. They use gear integration 
 
 The figures are from the same CI run, with eight runs side by side on 8 cores, beside the logic's flow on two more threads. A second whole clean-clone run, of commit cb89ad3 (the model fit and the area estimate reusing the trim bench's readers), took 63.3 minutes (3796 s), gave the same figures and the same verdicts, and its convert runs took 44.7 to 50.1 CPU minutes. The iterations and time points equal those of the previous clean-clone run (commit 5f4da26), whose CPU minutes were 5 to 10% lower with fewer runs beside them. No run stopped. A diagnostic build of the simulator logged no failed Newton solve in a scratch 60 us convert run at ss_cold with these settings, so the rejected time points there were truncation-error rejections. The offset runs took 4 to 7 minutes each.
 
-The convert and convert_d13 benches time out at 100 and 95 minutes, 1.8 and 2.1 times their slowest corner here. The flow bench took about 13 minutes on 2 cores, the logic bench under a minute, and the fault runs 7.4 minutes. On a host that runs 1.5 times slower, as a shared host did in our scratch runs (75 CPU minutes for convert at ff_hot with 14 runs on 8 cores), convert at ss_cold needs about 80 minutes and still fits its time-out, and CI then takes about 90 minutes. signoff runs each bench at each corner on a core of its own, and the whole-macro runs take about 290 CPU minutes in all, the offset runs about 90 more, so CI needs at least 5 cores to stay inside its two hours. The plan's goal of 1000 iterations a cycle is not met and stands in `signoff/pending`.
+The table above is from the clean-clone run of commit cc7e9a1, before the chopped conversion. The chopped design adds a sixth level shifter, 28 MOS in switch_drive and, in convert_d13, 272 instead of 192 clocked cycles. In `signoff sim` runs beside other runs, convert_d13 took 70.5 rusage minutes at tt (6745 iterations a cycle) and 62.6 at ff_hot (6333). In the clean-clone run of commit 3f188ce, with 13 simulations on 8 cores, convert had used about 70 CPU minutes when its 100-minute time-out stopped it, so the convert and convert_d13 benches now time out at 110 and 120 minutes. Whether a clean-clone CI run fits its two hours with the chopped design is not yet shown. The flow bench took about 13 minutes on 2 cores, the logic bench under a minute, and the fault runs 7.4 minutes. On a host that runs 1.5 times slower, as a shared host did in our scratch runs (75 CPU minutes for convert at ff_hot with 14 runs on 8 cores), convert at ss_cold needs about 80 minutes and still fits its time-out, and CI then takes about 90 minutes. signoff runs each bench at each corner on a core of its own, and the whole-macro runs take about 290 CPU minutes in all, the offset runs about 90 more, so CI needs at least 5 cores to stay inside its two hours. The plan's goal of 1000 iterations a cycle is not met and stands in `signoff/pending`.
 
 ## Set-up
 
@@ -86,6 +87,10 @@ Draw the sensor core (KLayout's Python module, from `$PYTHON_EXE` or `python3`, 
 Run each block's shortest testbench at the crossings of the corners (not part of CI, about 25 minutes on 2 cores):
 
     make crossings
+
+Run the offset bench at tt with the sense route at half and at twice its length (not part of CI, about 10 minutes on 2 cores):
+
+    make route-cases
 
 Refit the model's typical-corner parameters, which the logic testbench uses, redraw the datasheet's plots (about 9 minutes on 2 cores), and print the device area of each block:
 

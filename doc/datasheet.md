@@ -52,7 +52,7 @@ The corners of every figure below are tt (3.3 V, 25 C), ss_cold (ss MOS, worst r
 
 After EN rises the logic raises the analogue enable at once, waits 32 clock cycles for the bias and the sensor to settle, and then converts continuously. A conversion takes D310 over 8192 cycles, D13 over 16384 cycles and D310 over 8192 cycles again, and D310 is the sum of its halves. A linear temperature ramp therefore cancels. At 1 MHz a result arrives every 32.768 ms, and the first one 32.8 ms after EN.
 
-The converter chops at system level, with no switch on the signal path. The first D310 half and the first half of D13 run in chop state 0, the second half of D13 and the second D310 half in state 1, and each of the four parts starts from a cleared integrator. In state 1 the sensor's currents come in the reverse order within the cycle, the reference charge has the other sign and the logic counts the decision inverted. The converter's own offset charge therefore enters each count once with each sign and cancels, whatever the length of the sense route or the mismatch of the switches.
+The converter chops at system level, with no switch on the signal path. The first D310 half and the first half of D13 run in chop state 0, the second half of D13 and the second D310 half in state 1, and each of the four parts starts from a cleared integrator. In state 1 the sensor's currents come in the reverse order within the cycle, the reference charge has the other sign and the logic counts the decision inverted. The part of the converter's own offset charge that is the same in both states therefore enters each count once with each sign and cancels. Over a route of half to twice the planned length the offset of a single state moves by about 400 uV, and what reaches the chopped counts by 9 uV at most.
 
 The outputs change only at an update, at the end of a conversion. READY is low from 4 CLK cycles before to 4 cycles after each update, and while EN is low.
 
@@ -93,9 +93,9 @@ Each figure names its source: the whole macro on transistors with the extracted 
 | VDDA current, converting | | | 56.8 | | uA | macro, convert (tt only) |
 | VDDA current, power-down | 20 us after EN falls, ff_hot | | | 22.5 | nA | macro, powerdown (ff_hot only) |
 | 256-cycle D310 count against its ideal | first D310 half, N = 512 | 0.131 | 0.505 | 0.505 | count | macro, convert |
-| 128-cycle D13 count against its ideal | after a D310 lead-in, N = 128 | 0.028 | 0.028 | 0.345 | count | macro, convert_d13 |
-| converter offset, referred to delta-VBE | input held still | 0.21 | | 6.73 | uV | macro, offset |
-| converter offset under mismatch | 5 samples at tt, both supplies | 65 | | 148 | uV | macro, offset (unmet, see below) |
+| 128-cycle D13 count against its ideal, each chop state | after a 16-cycle D310 lead-in, N = 256 | 0.028 | 0.028 | 0.345 | count | macro, convert_d13 (scratch runs of the chopped design) |
+| converter residue after chopping, referred to delta-VBE | mean of the two chop states' offsets | 80.6 | 124.5 | 249.4 | uV | macro, offset, commit 3f188ce (unmet, see below) |
+| converter residue after chopping under mismatch | 5 samples at tt, both supplies | 28.9 | | 158.0 | uV | macro, offset, commit 3f188ce (unmet, see below) |
 | comparator threshold under mismatch | 30 samples at tt | | | 5.25 | mV | schematic, comparator_decision |
 | OTA phase margin in the switched-capacitor loop | worse of both phases | 89.1 | | | deg | schematic, loop |
 | CMFB phase margin | | 72.3 | | | deg | schematic, loop |
@@ -117,12 +117,13 @@ The real-number model (`model/therm_analog_model.sv`) takes its parameters from 
 |---|---|---|---|---|
 | model count against the transistor count | 256-cycle D310 count at each corner | 0 | count | model and macro, convert (CI) |
 | model's fit to the DC delta-VBEs | -40 to 125 C, 0 and 100 Ohm, each corner | 1.9 to 2.3 | uV | model, convert |
-| reading error of full conversions after the trim procedure | -40 to 125 C every 15 C, 0 and 100 Ohm, tt parameters | 0.125 | C | model, logic (budget 0.459 C) |
+| reading error of full conversions after the trim procedure | -40 to 125 C every 15 C, 0 and 100 Ohm, tt parameters | 0.156 | C | model, logic (budget 0.668 C) |
+| reading shift from 150 uV of converter offset | full conversions at -40 and 125 C, same trim word | 0.094 | C | model, logic (bound 0.146 C) |
 | resolution of a full conversion | one count of C at 25 C | 12.5 | mC | model, logic |
 | TEMP_CODE LSB | | 15.6 | mC | logic |
 | ramp of 40 C over one conversion | read against the midpoint | -0.063 | C | model, logic |
 
-The resolution of a full conversion is one count of C, 12.5 mC at 25 C, finer than TEMP_CODE's LSB. The logic testbench's error budget of 0.459 C is the sum of the quantisation of the reading (0.140 C) and of the trim conversion (0.188 C), the trim word's rounding, TEMP_CODE's truncation, and the curvature residual of the fixed correction on the model at tt (0.101 C).
+The resolution of a full conversion is one count of C, 12.5 mC at 25 C, finer than TEMP_CODE's LSB. The logic testbench's error budget of 0.668 C is the sum of the quantisation of the reading (0.230 C) and of the trim conversion (0.307 C), the trim word's rounding, TEMP_CODE's truncation, and the curvature residual of the fixed correction on the model at tt (0.101 C). Each of the four window parts of a chopped conversion leaves its own quantisation residue, so the quantisation terms are 18 counts of C each, where an unchopped conversion had 11. A converter offset that is the same in both chop states cancels: with 150 uV of it in the model, D13 and D310 moved by at most 1 count and the reading by 0.094 C at most, within the 0.146 C that the parts' quantisation allows. The model figures are from `signoff sim` of the logic bench on the work tree of this change (2026-12-23).
 
 ## Logic
 
@@ -164,8 +165,8 @@ The drawn core takes 4.16 times its device area. Applied to the whole analogue t
 
 These stand in the project's pending list and are printed by every CI run:
 
-- The converter offset under mismatch is 65 to 148 uV over five samples at tt, against the project's own row of 30 uV. The nominal offset is 6.73 uV at most. The devices that set it are not found yet.
-- At the crossings of the corners, run once outside CI, the OTA's DC gain falls to 53.6 dB at ss, 125 C and 2.97 V with each output 0.4 V from the common mode (against 80 dB), the switch drive's stack nodes reach 0.019 V past their 0.1 V bound, and the integrator's first step after a clear is 2.3% off at ff, -40 C and 3.63 V. The whole-macro runs at the three corners meet the count rows.
+- The residue that the chopped converter keeps is 80.6 to 249.4 uV at the corners and up to 158.0 uV under mismatch, against the project's own rows of 30 uV. It behaves as a gain shortfall of the integrator of 0.3 to 0.6%, which the one-point trim removes where it does not change with temperature, and its source is not found (design notes, numerics). The count rows are met with it.
+- At the crossings of the corners, run once outside CI, the switch drive's stack nodes reach 0.124 V past their 0.1 V bound, and the integrator's first step after a clear is 2.2% off at ff, -40 C and 3.63 V. Of the whole-macro runs at the crossings only convert_d13 at ss, 125 C and 2.97 V reached its end (both D13 parts within 0.318 count). The OTA keeps about 82 dB over twice the integrator's swing there, after its cascode bias was raised (design notes, crossings).
 - The integrator step testbench gives 0.23 to 0.52% of step error, where an earlier state of the design gave 0.045 to 0.066%, and the cause is not found.
 - The comparator decision testbench's threshold measure has no test of its own.
 - The whole-macro transient takes 5855 to 6556 Newton iterations a clock cycle, against the plan's 1000. It changes no figure.

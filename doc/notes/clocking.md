@@ -63,7 +63,7 @@ The chop state swaps the roles of the two delayed phases for the sensor selects 
 
 `hold_b` is set while `ret` and run are high, and `hold_c` while `ret`, run and mode are high. Both are cleared while `thr` is high or run is low. The high-current select therefore rises only at the rising edge of `ret` and falls only at the rising edge of `thr`, or as soon as run falls. In state 0 that is the rising edge of p2d and of p1d, about 0.5 ns after p2 and p1, and in state 1 the other way round. A change of mode at the rising clk edge does not move `selc` before `thr` or `ret` rises. `rg_n` was dropped, since `rg` drives NMOS only.
 
-Each hold is a cross-coupled pair with weak PMOS, set through an NMOS stack and cleared by single NMOS. run, mode and chop change just as p2 starts to fall, so the set stacks are kept weak.
+Each hold is a cross-coupled pair with weak PMOS, set through an NMOS stack and cleared by single NMOS. run, mode and chop arrive through their level shifters 1.1 to 2.7 ns after the rising clk edge, while p2d is still high, so in that overlap a hold or the latch can move: run rising in state 0 sets `hold_b`, and a change of chop swaps `ret` and `thr` under a high p2d. The testbench shows each of these. They are harmless because the logic changes run, mode and chop only together with clear, so the charge they move lands on a Ci that the next phi1 empties. The comparator has taken the part's last decision at the strobe about 1 ns earlier, and the disturbance reaches it only through the sense node, the OTA and the preamplifier.
 
 The testbench sweeps the 256 states of the other eight inputs with chop low, then runs twenty clk cycles. chop rises with the tenth cycle and falls with the twentieth. bit changes at each clk edge, and run, mode, clear and chop change 1 ns later with the fall of p2, so the new levels overlap p2d for 1 ns. A model of the holds and the latch in the control block checks every output four times a cycle. Where the overlap would change a hold or the latch, the model treats the state as a race and leaves it unchecked until its next set, clear or opening. Each select must stay flat outside the edges that set and clear it, unless the model moves it at the clk edge, and `rv`, `rv_n` and `rg` must stay flat while bit changes before p2d falls. The stack extremes include the mux outputs and the latch's storage node, which sit between pass gates.
 

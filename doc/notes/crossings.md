@@ -139,6 +139,8 @@ The same rerun gave 0 logic errors at tt, ss_cold and ff_hot, with edges of 1.18
 
 - **OTA gain over the integrator's swing, ss at 125 C and VDDA 2.97 V.** The OTA must keep 80 dB over twice the largest integrator swing seen so far, about 0.1 V a side, so ota_gain reads it with each output 0.2 V from `vcm` (deck parameter `swing_side`). This crossing gives 82.8 dB, against 89.3 dB at rest, and every other crossing keeps at least 92.7 dB, so the OTA was not changed. The margin goes quickly beyond 0.2 V, as the table below shows (`signoff sim benches/crossings.toml ota_gain --at swing_side=0.2,0.3,0.4`, the eight crossings and the three corners, 2026-12-23 15:27 UTC, same work tree, schematic). Both output signs read the same to the printed digits. `vcm` is 1.75 V here, and in an operating-point print of the same deck at 0.2 V the upper PMOS cascode on the high side has 0.34 V across it against a saturation voltage of 0.24 V, with six times the output conductance of its twin. The folding source above it has 0.68 V against 0.31 V. If the whole-macro swing turns out larger than 0.1 V a side, the cascode gate line `pc` is where headroom can be found.
 
+  The chopped whole-macro runs then measured a larger swing: convert_d13 printed 171.8 mV a side at tt and 167.4 mV at ff_hot (`signoff sim`, work tree of this change before the OTA change below, 2026-12-23), so twice the swing is about 0.35 V a side, where this crossing lies between its 69.1 dB at 0.3 V and 53.6 dB at 0.4 V. The diode that sets `pc` (XMPPC) was widened from 1 to 2 um, which raises `pc` and the folding nodes to about 0.4 V below VDDA. In scratch copies with that change (`signoff sim benches/crossings.toml ota_gain`, schematic, the diode's drain area still that of the 1 um device), ss at 125 C and 2.97 V gave 83.5 dB at 0.35 V a side and 74.8 dB at 0.45 V, ss_cold 90.5 dB, ff at -40 C and 3.63 V 88.8 dB and tt 90.8 dB at 0.35 V. Read at 0.2, 0.3 and 0.4 V a side at the first crossing it gave 87.5, 85.5 and 80.2 dB. The gain at rest fell by 0.7 to 2.5 dB, to 88.6 to 91.1 dB over the corners and crossings, and the loop deck at tt, ss_cold and ff_hot gave OTA margins of 90.3, 91.1 and 89.2 degrees, CMFB margins of 73.0, 73.8 and 72.8 degrees and DC gains of 91.1, 90.7 and 90.9 dB. The other tables of this note were taken before the change, and `make crossings` was not rerun with it. The swings at every corner are printed by convert and convert_d13 in CI.
+
 | DC gain (dB) | ss 125 C 2.97 V | ss 125 C 3.63 V | ff -40 C 2.97 V | ff -40 C 3.63 V | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | at rest | 89.29 | 93.68 | 92.79 | 93.04 | 93.60 | 93.24 | 93.61 |
@@ -159,3 +161,14 @@ Every other figure meets its target at every crossing.
 
 - The whole-macro transients (convert, convert_d13, offset, powerdown and wake) and mismatch samples at the crossings.
 - The switch drive inside the whole macro, where run, mode and chop reach it several nanoseconds before p2d falls, not 1 ns as in its testbench.
+
+## Whole macro at two crossings
+
+convert_d13 ran once at ss, 125 C, 2.97 V (VDDD 1.08 V) and at ff, -40 C, 3.63 V (VDDD 1.32 V), through `signoff sim benches/crossings.toml convert_d13`, on the work tree of this change with the OTA's widened `pc` diode but before the select holds' power-up capacitors, 2026-12-23, beside the clean-clone CI run on the same 8 cores.
+
+| crossing | dV13 (mV) | ideal | state-0 part | state-1 part | stuck-mode margin | swing a side (mV) | iterations a cycle |
+|---|---|---|---|---|---|---|---|
+| ss, 125 C, 2.97 V | 39.311 | 50.318 | 50 | 50 | 5.136 | 181.0 | 6343 |
+| ff, -40 C, 3.63 V | 22.362 | 28.623 | 29 | not reached | | | |
+
+At ss and 125 C both parts are within 0.318 count of their ideal. Twice its swing is 0.36 V a side, where the changed OTA keeps about 82 dB at this crossing (between its 83.5 dB at 0.35 V and 80.2 dB at 0.4 V). The run at ff and -40 C was stopped by the bench's 110-minute time-out after the state-0 part (0.377 count from its ideal), with 84 CPU minutes used on the loaded machine, so its state-1 part was not read. convert was not run at either crossing.

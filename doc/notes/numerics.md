@@ -78,6 +78,20 @@ The state offsets differ by 40 uV, and their mean, the residue, is about -0.32% 
 
 The same shortfall is likely what the integrator step testbench reads as its unexplained step error. A gain error that does not change with temperature is removed by the one-point trim, and the count rows are met with it, but the offset rows bound the residue as the plan defines it, so they stand unmet in the pending list.
 
+## Sense route at half and twice its length
+
+`make route-cases` runs the offset bench at tt and 3.3 V with the route at half (14 Ohm, 25 fF at each end) and twice (56 Ohm, 100 fF) the plan's length, outside CI (`signoff sim`, commit of this change with the select holds' power-up capacitors, 2026-12-23). Both runs reached their end.
+
+| route | D310 state 0 (uV) | D310 state 1 (uV) | D310 residue (uV) | D13 residue (uV) |
+|---|---|---|---|---|
+| half | +90.2 | -312.4 | -111.1 | -79.2 |
+| plan's (nominal run above) | -122.5 | -82.9 | -102.7 | -80.6 |
+| twice | -319.8 | +116.1 | -101.8 | -87.8 |
+
+Each state's offset moves by about 400 uV over the three lengths, as the unchopped offset did (212 to 243 uV against the plan's route in the review's runs), but the residue moves by 9 uV at most, so the chopped reading no longer follows the route. What is left is the gain shortfall above.
+
+The half-length run first stopped in the supply ramp, at 0.257 us with the design of commit 13d96d9 (tt, 3.63 V), with "timestep too small" naming the sensor npn. While VDDD is below the input threshold of the level shifters, `run` and `run_n` both sit near VDDA, so each select hold in switch_drive is half set and half cleared until its keepers gain enough to snap. At about 0.94 V of VDDA that took about 5 ns, and the transient stepped 3 ns across it. The diagnostic build showed the first failed solve at 260.4 ns, moving `hold_b_n`, `hold_b`, `set_low` and `set_mode` for 30 iterations, then `hold_c` ran away to -6689 V, the thermal node of a dump-replica npn followed, and every later retry started from NaN, so the sensor npn was only the last device to limit. A 10 fF cap_cmim from `hold_b_n` and from `hold_c_n` to vdda now lifts those nodes with the supply, so both holds come up cleared, as a low run leaves them. On scratch copies of 13d96d9 with this change the half-length run reached its end, the twice-length runs gave the same offsets as before within 0.03 uV, and the plan's route gave 1.55 uV against 1.47 uV before (offset bench of that commit, tt, 3.63 V). In 82 truncated runs to 0.5 us with the route scaled from 0.40 to 0.60, the holds had failed solves in 3 runs before the change and none after, while the comparator's output latch still had single failed solves that recovered, in 2 of the 82. The capacitors set the holds only because the bench's supply ramps in 1 us, which is harmless, since p1 and a low run clear the holds in any case.
+
 ## Timestep failures
 
 Two kinds of failure were found in the whole-macro transients. After a failed Newton solve this ngspice, built with the predictor, retries from the failed iterate rather than from the accepted point, for the built-in npn13G2 as well as for the OSDI devices. Most retries recover. A run ends only when an iterate has run away (hundreds of volts on a node) and every retry down to the minimum step (2e-19 s here) starts from it.
