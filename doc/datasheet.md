@@ -94,7 +94,7 @@ Each figure names its source: the whole macro on transistors with the extracted 
 | VDDA current, power-down | 20 us after EN falls, ff_hot | | | 22.5 | nA | macro, powerdown (ff_hot only) |
 | 256-cycle D310 count against its ideal | first D310 half, N = 512 | 0.131 | 0.505 | 0.505 | count | macro, convert |
 | 128-cycle D13 count against its ideal, each chop state | after a 16-cycle D310 lead-in, N = 256 | 0.028 | 0.028 | 0.345 | count | macro, convert_d13 (scratch runs of the chopped design) |
-| converter residue after chopping, referred to delta-VBE | mean of the two chop states' offsets | 80.6 | 124.5 | 249.4 | uV | macro, offset, commit 3f188ce (unmet, see below) |
+| converter residue after chopping, referred to delta-VBE | mean of the two chop states' offsets, both supplies | 80.6 | | 249.4 | uV | macro, offset, commit 3f188ce (unmet, see below) |
 | converter residue after chopping under mismatch | 5 samples at tt, both supplies | 28.9 | | 158.0 | uV | macro, offset, commit 3f188ce (unmet, see below) |
 | comparator threshold under mismatch | 30 samples at tt | | | 5.25 | mV | schematic, comparator_decision |
 | OTA phase margin in the switched-capacitor loop | worse of both phases | 89.1 | | | deg | schematic, loop |
