@@ -105,12 +105,15 @@ Refit the model's typical-corner parameters, which the logic testbench uses, red
 | VDDA, VSSA | supply | 2.97 to 3.63 V | analogue supply |
 | VDDD, VSSD | supply | 1.08 to 1.32 V | logic supply |
 | VREF | in | 1.2 V | converter reference |
+| EMIT | in | VSSA | emitter return of the sensing npn; connect it to VSSA. Resistance of up to 100 Ohm in this return is what the series-resistance figure covers. |
 | CLK | in | VDDD | 1 MHz, 50% |
 | EN | in | VDDD | asynchronous, low is power-down and resets the logic |
 | TRIM[15:0] | in | VDDD | gain word, G = TRIM / 2^15, static |
 | COUNT_13[14:0], COUNT_310[14:0] | out | VDDD | counts of the last conversion |
 | TEMP_CODE[15:0] | out | VDDD | two's complement, 1/64 C per LSB |
 | READY | out | VDDD | high while the outputs hold a complete result |
+
+VDDD must be up whenever VDDA is. Without VDDD the level shifters do not hold the analogue enable low, so the bias runs and VDDA draws far more than in power-down.
 
 ## Reading the result
 

@@ -27,6 +27,7 @@ so 7 dV13 - 2 dV310 = 5.28 n kT/q holds no R term. A first-order incremental cha
 | VDDA, VSSA | supply | 2.97 to 3.63 V | analogue supply |
 | VDDD, VSSD | supply | 1.08 to 1.32 V | logic supply |
 | VREF | in | 1.2 V | converter reference, from a source of about 100 Ohm |
+| EMIT | in | VSSA | emitter return of the sensing npn; connect it to VSSA. Resistance of up to 100 Ohm in this return is what the series-resistance figure covers. |
 | CLK | in | VDDD | 1 MHz, 50% duty |
 | EN | in | VDDD | asynchronous. Low is power-down and resets the logic |
 | TRIM[15:0] | in | VDDD | gain word, G = TRIM / 2^15, static |
@@ -45,6 +46,8 @@ so 7 dV13 - 2 dV310 = 5.28 n kT/q holds no R term. A first-order incremental cha
 | CLK frequency | 0.9 | 1.0 | 1.1 | MHz |
 | die temperature | -40 | | 125 | C |
 | resistance in series with the sensor | 0 | | 100 | Ohm |
+
+VDDD must be up whenever VDDA is. Without VDDD the level shifters do not hold the analogue enable low, so the bias runs and VDDA draws far more than in power-down.
 
 The corners of every figure below are tt (3.3 V, 25 C), ss_cold (ss MOS, worst resistors, capacitors and HBT, 2.97 V, -40 C) and ff_hot (ff, best, 3.63 V, 125 C), with VDDD at 1.2, 1.08 and 1.32 V. The rows that are held at both supplies run each corner at 2.97 and 3.63 V.
 
@@ -85,13 +88,13 @@ Each figure names its source: the whole macro on transistors with the extracted 
 
 | parameter | conditions | min | typ | max | unit | source and bench |
 |---|---|---|---|---|---|---|
-| temperature error after trim | -40 to 125 C, 30 mismatch samples a corner and supply | | | 0.240 | C | extracted core, trim |
+| temperature error after trim | front end's DC delta-VBEs, without the converter, -40 to 125 C, 30 mismatch samples a corner and supply | | | 0.240 | C | extracted core, trim |
 | reading shift with 100 Ohm in series | at -40, 25 and 125 C, same 180 runs | | | 0.0097 | C | extracted core, trim |
 | leakage into the force node | 125 C, 1 uA state | 77.1 | | 107.6 | pA | extracted core, trim |
 | wake-up, currents within 1% | from EN rising | 4.92 | 5.43 | 5.43 | us | macro, wake |
 | VDDA current, awake and idle | end of the wake run | 39.5 | | 76.1 | uA | macro, wake |
 | VDDA current, converting | | | 56.8 | | uA | macro, convert (tt only) |
-| VDDA current, power-down | 20 us after EN falls, ff_hot | | | 22.5 | nA | macro, powerdown (ff_hot only) |
+| VDDA current, power-down | 20 us after EN falls, ff_hot | | | 26.6 | nA | macro, powerdown, commit 3f188ce (ff_hot only) |
 | 256-cycle D310 count against its ideal | first D310 half, N = 512 | 0.131 | 0.505 | 0.505 | count | macro, convert |
 | 128-cycle D13 count against its ideal, each chop state | after a 16-cycle D310 lead-in, N = 256 | 0.028 | 0.028 | 0.345 | count | macro, convert_d13 (scratch runs of the chopped design) |
 | converter residue after chopping, referred to delta-VBE | mean of the two chop states' offsets, both supplies | 80.6 | | 249.4 | uV | macro, offset, commit 3f188ce (unmet, see below) |
@@ -123,7 +126,7 @@ The real-number model (`model/therm_analog_model.sv`) takes its parameters from 
 | TEMP_CODE LSB | | 15.6 | mC | logic |
 | ramp of 40 C over one conversion | read against the midpoint | -0.063 | C | model, logic |
 
-The resolution of a full conversion is one count of C, 12.5 mC at 25 C, finer than TEMP_CODE's LSB. The logic testbench's error budget of 0.668 C is the sum of the quantisation of the reading (0.230 C) and of the trim conversion (0.307 C), the trim word's rounding, TEMP_CODE's truncation, and the curvature residual of the fixed correction on the model at tt (0.101 C). Each of the four window parts of a chopped conversion leaves its own quantisation residue, so the quantisation terms are 18 counts of C each, where an unchopped conversion had 11. A converter offset that is the same in both chop states cancels: with 150 uV of it in the model, D13 and D310 moved by at most 1 count and the reading by 0.094 C at most, within the 0.146 C that the parts' quantisation allows. The model figures are from `signoff sim` of the logic bench on the work tree of this change (2026-12-23).
+The resolution of a full conversion is one count of C, 12.5 mC at 25 C, finer than TEMP_CODE's LSB. The logic testbench's error budget of 0.668 C is the sum of the quantisation of the reading (0.230 C) and of the trim conversion (0.307 C), the trim word's rounding, TEMP_CODE's truncation, and the curvature residual of the fixed correction on the model at tt (0.101 C). The model has no error of the converter itself, so this figure and its budget leave out the converter's share of the reading. On transistors the converter's charge ratio moves with temperature, and the one-point trim does not remove that. Each of the four window parts of a chopped conversion leaves its own quantisation residue, so the quantisation terms are 18 counts of C each, where an unchopped conversion had 11. A converter offset that is the same in both chop states cancels: with 150 uV of it in the model, D13 and D310 moved by at most 1 count and the reading by 0.094 C at most, within the 0.146 C that the parts' quantisation allows. The model figures are from `signoff sim` of the logic bench on the work tree of this change (2026-12-23).
 
 ## Logic
 
@@ -165,7 +168,7 @@ The drawn core takes 4.16 times its device area. Applied to the whole analogue t
 
 These stand in the project's pending list and are printed by every CI run:
 
-- The residue that the chopped converter keeps is 80.6 to 249.4 uV at the corners and up to 158.0 uV under mismatch, against the project's own rows of 30 uV. It behaves as a gain shortfall of the integrator of 0.3 to 0.6%, which the one-point trim removes where it does not change with temperature, and its source is not found (design notes, numerics). The count rows are met with it.
+- The residue that the chopped converter keeps is 80.6 to 249.4 uV at the corners and up to 158.0 uV under mismatch, against the project's own rows of 30 uV. It behaves as a gain shortfall of the integrator of 0.3 to 0.6%, part of which changes with temperature and stays in the reading after the one-point trim, and its source is not found (design notes, numerics). The count rows are met with it.
 - At the crossings of the corners, run once outside CI, the switch drive's stack nodes reach 0.124 V past their 0.1 V bound, and the integrator's first step after a clear is 2.2% off at ff, -40 C and 3.63 V. Of the whole-macro runs at the crossings only convert_d13 at ss, 125 C and 2.97 V reached its end (both D13 parts within 0.318 count). The OTA keeps about 82 dB over twice the integrator's swing there, after its cascode bias was raised (design notes, crossings).
 - The integrator step testbench gives 0.23 to 0.52% of step error, where an earlier state of the design gave 0.045 to 0.066%, and the cause is not found.
 - The comparator decision testbench's threshold measure has no test of its own.
