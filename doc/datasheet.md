@@ -94,7 +94,7 @@ Each figure names its source: the whole macro on transistors with the extracted 
 | wake-up, currents within 1% | from EN rising | 4.92 | 5.43 | 5.43 | us | macro, wake |
 | VDDA current, awake and idle | end of the wake run | 39.5 | | 76.1 | uA | macro, wake |
 | VDDA current, converting | | | 56.8 | | uA | macro, convert (tt only) |
-| VDDA current, power-down | 20 us after EN falls, ff_hot | | | 26.6 | nA | macro, powerdown, commit 3f188ce (ff_hot only) |
+| VDDA current, power-down | 20 us after EN falls, ff_hot | | | 26.6 | nA | macro, powerdown, commit d96d6f2 (ff_hot only) |
 | 256-cycle D310 count against its ideal | first D310 half, N = 512 | 0.131 | 0.505 | 0.505 | count | macro, convert |
 | 128-cycle D13 count against its ideal, each chop state | after a 16-cycle D310 lead-in, N = 256 | 0.028 | 0.028 | 0.345 | count | macro, convert_d13 (scratch runs of the chopped design) |
 | converter residue after chopping, referred to delta-VBE | mean of the two chop states' offsets, both supplies | 80.6 | | 249.4 | uV | macro, offset, commit 3f188ce (unmet, see below) |
